@@ -1,0 +1,111 @@
+* lacoil core cell
+
+* Divider segment of 23 MIM units, 30 x 30 um, 1.82 pF each
+.subckt lacoil_core_mim23 TOP BOTTOM
+XC0 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC3 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC4 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC6 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC7 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC8 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC9 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC10 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC11 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC12 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC13 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC14 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC15 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC16 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC17 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC18 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC19 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC20 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC21 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC22 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends lacoil_core_mim23
+
+* Tail unit cell: source switch, current source, cascode
+.subckt lacoil_core_unit OUT VB_CS VB_CAS SW VSS
+XMsw s SW VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 30 mV at 40 uA from a 1.6 V gate, far below the source's 0.13 V V_dsat
+XMcs m VB_CS s VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=37.16 ps=46.45 $ long and wide for matching: V_dsat 0.13 V at 40 uA (E=3), about 0.7 mV sigma V_T
+XMcas OUT VB_CAS m VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.58 ps=27.87 $ low V_T keeps VB_CAS and the compliance low, V_dsat 0.10 V at 40 uA
+Cw_m m VSS 5f $ wire estimate
+.ends lacoil_core_unit
+
+.subckt lacoil_core TANK SRC TREF VB_CS VB_CAS M0 M1 M2 M3 VDDA VSS
+
+* Core device in its own p-well on SRC
+XMcore VDDA TANK SRC SRC sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ gm/I near 10 at the Q 10 current (about 0.65 mA, 27 uA/um)
+
+* Divider, C1 = 6 x 23 units (250.9 pF) and C2 = 9 x 23 units (376.4 pF), k = 0.4
+XC1a TANK SRC lacoil_core_mim23
+XC1b TANK SRC lacoil_core_mim23
+XC1c TANK SRC lacoil_core_mim23
+XC1d TANK SRC lacoil_core_mim23
+XC1e TANK SRC lacoil_core_mim23
+XC1f TANK SRC lacoil_core_mim23
+XC2a SRC TREF lacoil_core_mim23
+XC2b SRC TREF lacoil_core_mim23
+XC2c SRC TREF lacoil_core_mim23
+XC2d SRC TREF lacoil_core_mim23
+XC2e SRC TREF lacoil_core_mim23
+XC2f SRC TREF lacoil_core_mim23
+XC2g SRC TREF lacoil_core_mim23
+XC2h SRC TREF lacoil_core_mim23
+XC2i SRC TREF lacoil_core_mim23
+
+* Always-on group, 16 cells
+XU16_0 SRC VB_CS VB_CAS VDDA VSS lacoil_core_unit
+XU16_1 SRC VB_CS VB_CAS VDDA VSS lacoil_core_unit
+XU16_2 SRC VB_CS VB_CAS VDDA VSS lacoil_core_unit
+XU16_3 SRC VB_CS VB_CAS VDDA VSS lacoil_core_unit
+XU16_4 SRC VB_CS VB_CAS VDDA VSS lacoil_core_unit
+XU16_5 SRC VB_CS VB_CAS VDDA VSS lacoil_core_unit
+XU16_6 SRC VB_CS VB_CAS VDDA VSS lacoil_core_unit
+XU16_7 SRC VB_CS VB_CAS VDDA VSS lacoil_core_unit
+XU16_8 SRC VB_CS VB_CAS VDDA VSS lacoil_core_unit
+XU16_9 SRC VB_CS VB_CAS VDDA VSS lacoil_core_unit
+XU16_10 SRC VB_CS VB_CAS VDDA VSS lacoil_core_unit
+XU16_11 SRC VB_CS VB_CAS VDDA VSS lacoil_core_unit
+XU16_12 SRC VB_CS VB_CAS VDDA VSS lacoil_core_unit
+XU16_13 SRC VB_CS VB_CAS VDDA VSS lacoil_core_unit
+XU16_14 SRC VB_CS VB_CAS VDDA VSS lacoil_core_unit
+XU16_15 SRC VB_CS VB_CAS VDDA VSS lacoil_core_unit
+
+* Switched groups, 8, 4, 2 and 1 cells
+XU8_0 SRC VB_CS VB_CAS M3 VSS lacoil_core_unit
+XU8_1 SRC VB_CS VB_CAS M3 VSS lacoil_core_unit
+XU8_2 SRC VB_CS VB_CAS M3 VSS lacoil_core_unit
+XU8_3 SRC VB_CS VB_CAS M3 VSS lacoil_core_unit
+XU8_4 SRC VB_CS VB_CAS M3 VSS lacoil_core_unit
+XU8_5 SRC VB_CS VB_CAS M3 VSS lacoil_core_unit
+XU8_6 SRC VB_CS VB_CAS M3 VSS lacoil_core_unit
+XU8_7 SRC VB_CS VB_CAS M3 VSS lacoil_core_unit
+XU4_0 SRC VB_CS VB_CAS M2 VSS lacoil_core_unit
+XU4_1 SRC VB_CS VB_CAS M2 VSS lacoil_core_unit
+XU4_2 SRC VB_CS VB_CAS M2 VSS lacoil_core_unit
+XU4_3 SRC VB_CS VB_CAS M2 VSS lacoil_core_unit
+XU2_0 SRC VB_CS VB_CAS M1 VSS lacoil_core_unit
+XU2_1 SRC VB_CS VB_CAS M1 VSS lacoil_core_unit
+XU1_0 SRC VB_CS VB_CAS M0 VSS lacoil_core_unit
+
+* Dummy ring, 9 cells off, completes a 5 x 8 array
+XUD_0 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_1 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_2 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_3 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_4 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_5 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_6 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_7 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_8 VSS VSS VSS VSS VSS lacoil_core_unit
+
+* Wire estimates
+Cw_tank TANK VSS 0.3p
+Cw_src SRC VSS 0.5p
+Cw_vbcs VB_CS VSS 0.2p
+Cw_vbcas VB_CAS VSS 0.2p
+.ends lacoil_core
