@@ -38,7 +38,8 @@ Cw_m m VSS 5f $ wire estimate
 .subckt lacoil_core TANK SRC TREF VB_CS VB_CAS M0 M1 M2 M3 VDDA VSS
 
 * Core device in its own p-well on SRC
-XMcore VDDA TANK SRC SRC sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ gm/I near 10 at the Q 10 current (about 0.65 mA, 27 uA/um)
+XRg TANK GATE sky130_fd_pr__res_generic_po w=4.8 l=1 $ gate poly of 8 fingers of 3 x 0.15 um contacted at both ends, 0.21 squares
+XMcore VDDA GATE SRC SRC sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ gm/I near 10 at the Q 10 current (about 0.65 mA, 27 uA/um)
 
 * Divider, C1 = 6 x 23 units (250.9 pF) and C2 = 9 x 23 units (376.4 pF), k = 0.4
 XC1a TANK SRC lacoil_core_mim23

@@ -1,0 +1,46 @@
+* lacoil bench fixture
+
+* Supplies
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* Sensor, 4.7 uH with 330 pF and Rp = Q w0 L at 4.04 MHz
+.param rp = {q*2*3.14159265*4.04e6*4.7u}
+Ls tank tref 4.7u
+Cs tank tref 330p
+Rp tank tref {rp}
+
+* Rp's thermal noise at 300 K for the transient, a seeded 1 ns Gaussian sequence
+.param inoise = {sqrt(4*1.380649e-23*300/rp/(2*1n))}
+Inoise tank tref dc 0 trrandom(2 1n 0 {inoise} 0)
+
+* Reference sink, a mirror output with finite output resistance
+Iref_set vdda iref_gate 10u
+XMref_diode iref_gate iref_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMref_sink iref iref_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Threshold, TREF + 0.45 V filtered through 1 kOhm; 2.7 nF puts VTH within 10 mV at 15 us after EN, the pin limit
+Bvth vth_set 0 v = v(tref) + 0.45
+Rvth vth_set vth 1k
+Cvth vth 0 2.7n
+
+* Clock, 1 MHz with 2 ns edges through 100 Ohm
+Vclk clk_set 0 pulse(0 {vddd} 0 2n 2n 498n 1u)
+Rclk clk_set clk 100
+
+* Enable, 2 ns edge through 100 Ohm
+Ren en_set en 100
+
+* Macro
+Xlacoil vdda vddd 0 tank tref iref vth clk en ready noosc code0 code1 code2 code3 code4 code5 fout lacoil
+
+* Loads, the counter's input and the pins' wiring
+Xcount fout 0 0 vddd vddd count_in sky130_fd_sc_hd__buf_2
+Cready ready 0 10f
+Cnoosc noosc 0 10f
+Ccode0 code0 0 10f
+Ccode1 code1 0 10f
+Ccode2 code2 0 10f
+Ccode3 code3 0 10f
+Ccode4 code4 0 10f
+Ccode5 code5 0 10f

@@ -1,0 +1,160 @@
+"""Phase-noise estimate of the core at its regulated code"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from lacoil import noise_table, phase_noise, spice, waveform, wake  # noqa: E402
+
+INDUCTANCE = 4.7e-6
+TANK_C = 330e-12
+TRIP_V = 0.47
+OFFSET_HZ = 10e3
+STOP_S = 40e-6
+WINDOW_S = 4e-6
+
+# Tank-referred sources, by device name in the noise output
+SOURCES = {
+    "drain": ["m.xcore.xmcore.*"],
+    "gate_resistance": ["r.xcore.xrg.*"],
+    "tail": ["m.xcore.xu*"],
+    "bias_line": ["*.xdac.*", "m.xmref_*", "m.xmload_*", "*.xbias.xcore.xshift.*"]
+    + [f"*.xbias.xcore.{name}.*" for name in ("xmd1", "xmd2", "xrc", "xmpg", "xmpc", "xma1", "xma2", "xmq1", "xmq2",
+                                              "xme1", "xme2", "xmv1", "xmv2", "xmva", "xmvb", "xmvs", "xmvser",
+                                              "xmst", "xmser", "xmpin", "xmn1", "xmn2", "xmtw", "xmts", "xmvbn",
+                                              "xmk1", "xmk2", "xmkd", "xmks", "xmvbc")],
+    "tref": [f"*.xbias.xcore.{name}.*" for name in ("xmr1", "xmr2", "xmrc", "xrm", "xmrk", "xmri", "xmrs", "xmtr",
+                                                   "xmot", "xmots", "xmia", "xmib", "xmla", "xmlb", "xmoa", "xmob",
+                                                   "xmp", "xmbl", "xmbls", "xmdis", "xct")],
+    "tank_loss": ["rp"],
+}
+
+# The gate leaves TANK through its poly resistance; the noise deck breaks it there
+GATE_LINE = re.compile(r"^(XRg\s+)TANK(\s+GATE\s)", re.IGNORECASE | re.MULTILINE)
+
+
+def circuit(header, netlist, q, code):
+    bits = [(code >> i) & 1 for i in range(6)]
+    lines = [
+        f"* lacoil core at code {code}, Q {q}",
+        f".include {header}",
+        f".include {netlist}",
+        "Vdda vdda 0 {vdd}",
+        "Vddd vddd 0 {vddd}",
+        "Iref_set vdda iref_gate 10u",
+        "XMref_diode iref_gate iref_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "XMref_sink iref iref_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "Ven en 0 {vddd}",
+        "Xbias iref en ib_dac ib_det ib_sq tref ena ena_b vdda vddd 0 lacoil_bias",
+        "Xdac ib_dac m4 m5 ena vb_cs vb_cas vdda 0 lacoil_dac",
+        "Xcore tank src tref vb_cs vb_cas m0 m1 m2 m3 vdda 0 lacoil_core",
+        "XMload_det ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "XMload_sq ib_sq ib_sq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    ]
+    lines += [f"Vm{i} m{i} 0 {{{bit}*vddd}}" for i, bit in enumerate(bits)]
+    return "\n".join(lines) + "\n"
+
+
+def sensor(q):
+    rp = q * 2 * 3.14159265 * 4.04e6 * INDUCTANCE
+    return rp, f"Ls tank tref {INDUCTANCE}\nCs tank tref {TANK_C}\nRp tank tref {rp}\n"
+
+
+class Core:
+    def __init__(self, folder, header, netlist, q):
+        self.folder, self.header, self.netlist, self.q = folder, header, netlist, q
+        self.rp, self.tank = sensor(q)
+        self.cache = {}
+
+    def oscillate(self, code):
+        """Steady amplitude and frequency at a code, from a transient started by a kick."""
+        if code in self.cache:
+            return self.cache[code]
+        deck = circuit(self.header, self.netlist, self.q, code) + self.tank + (
+            "Ikick tref tank pulse(0 1m 1u 1n 1n 100n 1)\n"
+            ".control\nset wr_singlescale\nset wr_vecnames\nsave v(tank) v(tref)\n"
+            f"tran 4n {STOP_S} 0 4n\nwrdata osc_{code}.dat v(tank) v(tref)\n.endc\n.end\n")
+        spice.run(deck, self.folder, f"osc_{code}")
+        columns = wake.read_columns(self.folder / f"osc_{code}.dat")
+        t, tank, tref = columns["time"], columns["v(tank)"], columns["v(tref)"]
+        times, peaks = waveform.cycle_peaks(t, tank, tref)
+        late = times > STOP_S - WINDOW_S
+        amplitude = float(peaks[late].mean()) if late.any() else 0.0
+        frequency = waveform.frequency(t, tank, tref, start=STOP_S - WINDOW_S)
+        print(f"code {code}: amplitude {amplitude:.4f} V, frequency {frequency / 1e6:.4f} MHz", flush=True)
+        self.cache[code] = (amplitude, frequency)
+        return self.cache[code]
+
+    def regulated_code(self):
+        """Lowest code whose steady amplitude reaches the detector's trip, by a six-step search."""
+        low, high = 0, 63
+        while low < high:
+            middle = (low + high) // 2
+            if self.oscillate(middle)[0] >= TRIP_V:
+                high = middle
+            else:
+                low = middle + 1
+        if self.oscillate(low)[0] < TRIP_V:
+            raise RuntimeError(f"full scale does not reach {TRIP_V} V")
+        return low
+
+    def admittance(self, code, frequency):
+        """Loop gain, r and k from the small-signal admittance at TANK without the sensor."""
+        deck = circuit(self.header, self.netlist, self.q, code) + (
+            "Vac tank tref dc 0 ac 1\n"
+            f".control\nac lin 1 {frequency} {frequency}\n"
+            "let y = -i(vac)\nlet g = -real(y)\n"
+            "let h = (v(src) - v(tref))/(v(tank) - v(tref))\n"
+            "let a = real(h)\nlet b = imag(h)\nlet r = b/(a - 1)\nlet k = a + r*b\n"
+            'echo "g = $&g"\necho "r = $&r"\necho "k = $&k"\n.endc\n.end\n')
+        found = spice.values(spice.run(deck, self.folder, "admittance"))
+        return found["g"] * self.rp, found["r"], found["k"]
+
+    def noise(self, code, frequency):
+        """Tank-referred noise currents with the loop opened at the gate."""
+        text = Path(self.netlist).read_text()
+        opened, count = GATE_LINE.subn(r"Lopen TANK GATE_AC 1G\nCopen GATE_AC VSS 1\n\1GATE_AC\2", text)
+        if count != 1:
+            raise RuntimeError(f"found {count} gate resistor lines in lacoil_core, expected one")
+        (self.folder / "cells_open.spice").write_text(opened)
+        deck = circuit(self.header, self.folder / "cells_open.spice", self.q, code) + self.tank + (
+            ".options klu=0\nIin tref tank dc 0 ac 1\n"
+            f".control\nnoise v(tank,tref) iin lin 1 {frequency} {frequency} 1\n"
+            "setplot noise1\nprint all\n.endc\n.end\n")
+        table = noise_table.parse(spice.run(deck, self.folder, "noise"))
+        return noise_table.group(table, SOURCES)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    q = float(os.environ.get("SIGNOFF_Q", "20"))
+    core = Core(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], q)
+
+    # Search the code, then take the amplitude step to the next code
+    code = core.regulated_code()
+    amplitude, frequency = core.oscillate(code)
+    step = 100 * (core.oscillate(min(code + 1, 63))[0] / amplitude - 1) if code < 63 else 0.0
+
+    # Take the loop gain at the code's bias point
+    loop_gain, r, k = core.admittance(code, frequency)
+    print(f"loop gain {loop_gain:.3f}, r {r:.3f}, k {k:.3f}", flush=True)
+
+    # Put the device at its large-signal gm, where the loop gain is one, so its drain noise scales by 1/LG
+    sources = core.noise(code, frequency)
+    sources["drain"] /= loop_gain
+    result = phase_noise.estimate(sources, rp_ohm=core.rp, amplitude_v=amplitude, f0_hz=frequency,
+                                  inductance_h=INDUCTANCE, offset_hz=OFFSET_HZ)
+
+    figures = {"pn10k_dbc": result.total_dbc_hz, "code": code, "amp_v": amplitude, "f0_mhz": frequency / 1e6,
+               "loop_gain": loop_gain, "r": r, "k": k, "amp_step_pct": step,
+               "noise_factor_db": result.noise_factor_db}
+    figures.update({f"share_{name}_db": share for name, share in result.share_db.items()})
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

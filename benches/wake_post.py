@@ -1,0 +1,70 @@
+"""Wake-up figures"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from lacoil import waveform, wake  # noqa: E402
+
+WINDOW = 5e-6
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    columns = wake.read_columns(run / "wake.dat")
+    t = columns["time"]
+    tank, tref, src = columns["v(tank)"], columns["v(tref)"], columns["v(xlacoil.src)"]
+    vdda = columns["v(vdda)"]
+    logic = 0.5 * float(columns["v(vddd)"][-1])
+    end = float(t[-1])
+
+    # Find the last enable and the ready after it
+    enable = wake.last_rise(t, columns["v(en)"], logic)
+    ready = wake.first_rise_after(t, columns["v(ready)"], logic, enable)
+    print(f"enable at {enable * 1e6:.3f} us, ready at {ready * 1e6:.3f} us")
+
+    # Take the final amplitude from the last cycles and the wake-up from the envelope
+    peak_times, peaks = waveform.cycle_peaks(t, tank, tref)
+    final = float(peaks[peak_times > end - WINDOW].mean())
+    wake_us = 1e6 * wake.wake_time(peak_times, peaks, enable, ready, final)
+
+    # Count the flop against the tank after ready
+    ratio = 2.0 * waveform.frequency_ratio(t, columns["v(fout)"], tank, logic, tref, start=ready + 1e-6, stop=end)
+
+    # Supply current, code and review figures
+    iact = -1e3 * wake.time_average(t, columns["i(vdda)"], end - 2 * WINDOW, end)
+    code = wake.code([columns[f"v(code{i})"][-1] for i in range(6)], logic)
+    noosc = int(columns["v(noosc)"][-1] > logic)
+    ripple = 1e3 * wake.half_swing(t, tref, end - WINDOW, end)
+    late = t > end - WINDOW
+    margin = min(float((columns[f"{device}_vds"] - columns[f"{device}_vdsat"])[late].min())
+                 for device in ("cas", "cs"))
+    after = t > enable
+    gate_drain = abs(tank - vdda)[after].max()
+    gate_source = abs(tank - src)[after].max()
+    forward = float((src - tref)[after].max())
+    vth_settle = 1e6 * waveform.settle_time(t, columns["v(vth)"] - tref - 0.45, 0.0, 0.01, start=enable)
+
+    figures = {
+        "wake_us": wake_us,
+        "amp_v": final,
+        "count_ratio": ratio,
+        "iact_ma": iact,
+        "code": code,
+        "noosc": noosc,
+        "tref_ripple_mv": ripple,
+        "tail_margin_v": margin,
+        "tank_max_v": float(tank[after].max()),
+        "tank_min_v": float(tank[after].min()),
+        "gate_stress_v": float(max(gate_drain, gate_source)),
+        "pwell_forward_v": forward,
+        "vth_settle_us": vth_settle,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

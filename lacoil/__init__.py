@@ -1,0 +1,1 @@
+"""lacoil measurement code"""
