@@ -28,7 +28,7 @@ SOURCES = {
                                               "xmk1", "xmk2", "xmkd", "xmks", "xmvbc")],
     "tref": [f"*.xbias.xcore.{name}.*" for name in ("xmr1", "xmr2", "xmrc", "xrm", "xmrk", "xmri", "xmrs", "xmtr",
                                                    "xmot", "xmots", "xmia", "xmib", "xmla", "xmlb", "xmoa", "xmob",
-                                                   "xmp", "xmbl", "xmbls", "xmdis", "xct")],
+                                                   "xmp", "xmbl", "xmbls", "xmdis", "xct", "xrl", "xcg", "xrtf", "xmtf", "xrbf", "xmbf")],
     "tank_loss": ["rp"],
 }
 

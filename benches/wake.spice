@@ -2,6 +2,7 @@ lacoil wake-up from enable
 .include $ROOT/circuits/lacoil.spice
 .include $ROOT/benches/fixture.spice
 .param q=20
+Vdda vdda 0 {vdd}
 
 * Enable rises mid-cycle at 5.5 us
 Ven en_set 0 pwl(0 0 5.5u 0 5.502u {vddd})
@@ -12,7 +13,7 @@ set wr_vecnames
 save v(tank) v(tref) v(vth) v(en) v(vdda) v(vddd) v(fout) v(ready) v(noosc) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdda) v(xlacoil.src)
 save @m.xlacoil.xcore.xu16_0.xmcas.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xlacoil.xcore.xu16_0.xmcas.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xlacoil.xcore.xu16_0.xmcs.msky130_fd_pr__nfet_01v8[vds] @m.xlacoil.xcore.xu16_0.xmcs.msky130_fd_pr__nfet_01v8[vdsat]
-tran 4n 180u 0 4n
+tran 4n 165u 0 4n
 let cas_vds = @m.xlacoil.xcore.xu16_0.xmcas.msky130_fd_pr__nfet_01v8_lvt[vds]
 let cas_vdsat = @m.xlacoil.xcore.xu16_0.xmcas.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let cs_vds = @m.xlacoil.xcore.xu16_0.xmcs.msky130_fd_pr__nfet_01v8[vds]

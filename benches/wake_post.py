@@ -45,7 +45,9 @@ def main():
     gate_drain = abs(tank - vdda)[after].max()
     gate_source = abs(tank - src)[after].max()
     forward = float((src - tref)[after].max())
-    vth_settle = 1e6 * waveform.settle_time(t, columns["v(vth)"] - tref - 0.45, 0.0, 0.01, start=enable)
+    # Take VTH's own final value as its target, since TREF carries the tank's ripple and VTH does not
+    vth = columns["v(vth)"]
+    vth_settle = 1e6 * waveform.settle_time(t, vth, wake.time_average(t, vth, end - WINDOW, end), 0.01, start=enable)
 
     figures = {
         "wake_us": wake_us,

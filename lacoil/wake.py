@@ -21,6 +21,12 @@ def read_columns(path):
         raise ValueError(f"{path} holds a value that is not a number: {error}") from None
     if rows.ndim != 2 or rows.shape[1] != len(names):
         raise ValueError(f"{path} has rows of another width than its header of {len(names)} names")
+
+    # Keep the last row of a repeated time point, which ngspice writes at some breakpoints
+    step = np.diff(rows[:, 0])
+    if np.any(step < 0):
+        raise ValueError(f"{path} has a time that runs backwards")
+    rows = rows[np.append(step > 0, True)]
     return {name: rows[:, i] for i, name in enumerate(names)}
 
 

@@ -107,3 +107,14 @@ def test_read_columns(tmp_path):
     path.write_text(" time v(tank)\n 0 1.2 3\n 1e-9 1.3 4\n")
     with pytest.raises(ValueError):
         wake.read_columns(path)
+
+
+def test_read_columns_keeps_the_last_of_a_repeated_time(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time v(a)\n 0 1\n 1e-9 2\n 1e-9 3\n 2e-9 4\n")
+    columns = wake.read_columns(path)
+    print(f"times {columns['time']}, values {columns['v(a)']}")
+    assert list(columns["v(a)"]) == [1.0, 3.0, 4.0]
+    path.write_text(" time v(a)\n 0 1\n 2e-9 2\n 1e-9 3\n")
+    with pytest.raises(ValueError):
+        wake.read_columns(path)

@@ -1,0 +1,152 @@
+* lacoil bias and tank reference
+.subckt lacoil_bias IREF EN IB_DAC IB_DET IB_SQ TREF ENA ENA_B VDDA VDDD VSS
+XCORE IREF EN IB_DAC IB_DET IB_SQ TREF TREF ENA ENA_B VDDA VDDD VSS lacoil_bias_core
+.ends lacoil_bias
+
+* Whole block with the buffer's feedback input as a port
+* The stability bench opens the loop between TREF and FB; lacoil_bias ties them together.
+.subckt lacoil_bias_core IREF EN IB_DAC IB_DET IB_SQ TREF FB ENA ENA_B VDDA VDDD VSS
+XSHIFT EN ENA ENA_B VDDA VDDD VSS lacoil_bias_shift
+
+* series switch and pin clamp
+* The switch's gate sits two V_GS up, so at high VDDA it also cascodes the pin near one V_GS, the sink's own drain level.
+XMSER PC VSER IREF VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five times XMVA, same density
+XMPIN IREF ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds 10 uA near VSS, L 0.5 for 125 C leakage
+
+* mirror input, self-biased cascode
+* Every branch is built from 2 uA units repeated with m, so that ratios hold at every corner.
+* The mirror device is long for its output resistance; the cascode is four times wider so that it stays in weak inversion
+* and the mirror device keeps 0.2 V or more of V_SD with only 75 mV across XRC.
+XMD1 ND PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5 $ 10 uA, lvt for 1.6 V headroom
+XMD2 PG PC ND VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=5 m=5 $ cascode unit
+XRC PG PC VSS sky130_fd_pr__res_high_po w=0.35 l=7.35 $ 7.5 kOhm, cascode gate 75 mV below the mirror gate
+
+* gate lines off
+XMPG PG ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up only, L 0.5 for leakage
+XMPC PC ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up only, L 0.5 for leakage
+
+* IB_DAC, 40 uA
+XMA1 NA PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=20 m=20 $ 20 units
+XMA2 IB_DAC PC NA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=20 m=20 $ 20 units
+
+* IB_SQ, 10 uA
+XMQ1 NQ PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5 $ 5 units
+XMQ2 IB_SQ PC NQ VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=5 m=5 $ 5 units
+
+* IB_DET, 2 uA
+XME1 NE PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit
+XME2 IB_DET PC NE VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 unit
+
+* switch gate, 2 uA through a fifth of XMSER and a diode like the sink's
+XMV1 NV PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit
+XMV2 VSER PC NV VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 unit
+XMVA VSER VSER VS1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ XMSER at a fifth of the current
+XMVB VS1 VS1 VS2 VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, so the pin is held just below the level it reaches at 1.6 V
+XMVS VS2 ENA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch, small drop at 2 uA
+XMVSER VSER ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-down only
+* Start the loop through the switch, which carries no current until VSER is up.
+* The long device adds 0.1 to 0.8 uA to VSER while enabled.
+XMST VSER ENA_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak start-up leak
+
+* NMOS bias, 8 uA into a twin of the unit cell's source and switch
+* NMOS branches are built from 2 uA units too. The switches of the twin, the cascode bias and the replica cell
+* take EN, as the tail's switches take VDDD-level code, so that their drops do not follow VDDA.
+XMN1 NN PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4 $ 4 units
+XMN2 VBN PC NN VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=4 m=4 $ 4 units
+XMTW VBN VBN TWS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4 $ unit cell source scaled to 2 uA, about 0.15 V overdrive
+XMTS TWS EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4 $ unit cell switch scaled to 2 uA
+XMVBN VBN ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-down only
+
+* cascode bias, 4 uA
+XMK1 NK PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 $ 2 units
+XMK2 VBC PC NK VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2 $ 2 units
+XMKD VBC VBC KS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four times the twin's current density, VBC about 0.19 V above VBN
+XMKS KS EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2 $ switch, as in the twin
+XMVBC VBC ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-down only
+
+* TREF replica, 10 uA
+XMR1 NR PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5 $ 5 units
+XMR2 TR PC NR VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=5 m=5 $ 5 units
+* core device replica, body on source as in its own p-well
+XMRC TR TR RS RS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=2 m=2 $ 12 uA/um, the core's density at Q 20
+* source swing margin
+XRM RS RX VSS sky130_fd_pr__res_high_po w=0.35 l=28 $ about 0.28 V at 10 uA, sets TREF to 1.145 V at tt
+* unit-cell headroom replica, sized for 14 uA and fed 10 uA
+* The starved cell sits just inside triode, below its compliance edge. A cell fed closer to its own current
+* tracks the edge better but turns the twin's mismatch into tens of mV at RX.
+XMRK RX VBC RM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=7 m=7 $ unit cell cascode scaled to 2 uA
+XMRI RM VBN RW VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=7 m=7 $ twin unit
+XMRS RW EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=7 m=7 $ twin switch unit
+XMTR TR ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-down only
+
+* OTA, 10 uA tail
+XMOT OT VBN OTS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5 $ 5 twin units
+XMOTS OTS ENA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=5 m=5 $ 5 switch units
+XMIA OA FB OT VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 8 um2 for about 4 mV offset (1 sigma)
+XMIB OB TRF OT VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ pair with XMIA
+* loads at the pass device's current density, so that OB rests at OA
+XMLA OA OA VDDA VDDA sky130_fd_pr__pfet_01v8 w=17.5 l=0.25 nf=7 ad=5.075 as=5.075 pd=39.06 ps=39.06 $ 5 uA in 5/16 of XMP's width
+XMLB OB OA VDDA VDDA sky130_fd_pr__pfet_01v8 w=17.5 l=0.25 nf=7 ad=5.075 as=5.075 pd=39.06 ps=39.06 $ as XMLA
+* Hold the OTA gain near 10 and put its pole at about 0.5 MHz.
+* Above the loop bandwidth the gate then moves only tens of mV with the 3.35 MHz ripple, so the pass device does not rectify it.
+XRL OB OA VSS sky130_fd_pr__res_high_po w=0.35 l=196 $ 200 kOhm, which the mirror halves at OB
+XCG OB VDDA sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF
+XMOA OA ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up only
+XMOB OB ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up only, turns XMP off
+
+* reference filters, 320 kHz
+* Filter the replica's output and the bleed's gate, because their noise at the tank frequency reaches TREF and sets the phase noise.
+XRTF TR TRF VSS sky130_fd_pr__res_high_po w=0.35 l=27 $ 25 kOhm
+XMTF VSS TRF VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=20 nf=12 ad=17.4 as=17.4 pd=128 ps=128 $ 20 pF, inverted at TREF's level
+XRBF VBN VBNF VSS sky130_fd_pr__res_high_po w=0.35 l=54 $ 50 kOhm
+XMBF VSS VBNF VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20 nf=6 ad=8.7 as=8.7 pd=64 ps=64 $ 10 pF
+
+* pass device, 16 uA bleed and discharge
+* The pass device must still source about 1 mA near TREF at ss, 1.6 V, where only 0.35 V is left across it.
+* Wider makes the start-up overshoot at tt and ff, which only the bleed removes. L 0.25 keeps its 125 C leakage low.
+XMP TREF OB VDDA VDDA sky130_fd_pr__pfet_01v8 w=56 l=0.25 nf=14 ad=16.24 as=16.24 pd=120.12 ps=120.12 $ 4 um fingers
+XMBL TREF VBNF BLS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8 $ 8 twin units, sets XMP's gm
+XMBLS BLS ENA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8 $ 8 switch units
+XMDIS TREF ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ empties C_T in about 5 us
+XCT TREF VSS lacoil_bias_tcap
+
+* wire loads
+Cw_dac IB_DAC VSS 20f $ wire estimate
+Cw_det IB_DET VSS 20f $ wire estimate
+Cw_sq IB_SQ VSS 20f $ wire estimate
+Cw_ena ENA VSS 50f $ wire estimate
+Cw_enab ENA_B VSS 30f $ wire estimate
+Cw_tr TR VSS 5f $ wire estimate
+Cw_ob OB VSS 5f $ wire estimate
+.ends lacoil_bias_core
+
+* EN level shifter to VDDA
+.subckt lacoil_bias_shift EN ENA ENA_B VDDA VDDD VSS
+* invert EN on VDDD
+XMDP END EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.25 for 125 C leakage
+XMDN END EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 0.25 for 125 C leakage
+
+* cross-coupled latch on VDDA
+* Keep the PMOS long and the NMOS wide, so that a 1.6 V EN still flips the latch against a 2.0 V VDDA.
+XMSN1 LSB EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down
+XMSN2 LS END VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down
+XMSP1 LSB LS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up
+XMSP2 LS LSB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up
+
+* buffer ENA_B and ENA
+XMB1P ENA_B LS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives ENA_B loads, L 0.25 for leakage
+XMB1N ENA_B LS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives ENA_B loads
+XMB2P ENA ENA_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ drives every block's ENA, L 0.25 for leakage
+XMB2N ENA ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives every block's ENA
+Cw_ls LS VSS 2f $ wire estimate
+Cw_lsb LSB VSS 2f $ wire estimate
+.ends lacoil_bias_shift
+
+* C_T, 2 nF of inversion MOS capacitance
+* Four 3300 x 20 um gates give 2.0 nF at 1.05 to 1.25 V, about 0.26 mm2.
+.subckt lacoil_bias_tcap TREF VSS
+XMC1 VSS TREF VSS VSS sky130_fd_pr__nfet_01v8 w=3300 l=20 nf=33 ad=957 as=957 pd=6619.14 ps=6619.14
+XMC2 VSS TREF VSS VSS sky130_fd_pr__nfet_01v8 w=3300 l=20 nf=33 ad=957 as=957 pd=6619.14 ps=6619.14
+XMC3 VSS TREF VSS VSS sky130_fd_pr__nfet_01v8 w=3300 l=20 nf=33 ad=957 as=957 pd=6619.14 ps=6619.14
+XMC4 VSS TREF VSS VSS sky130_fd_pr__nfet_01v8 w=3300 l=20 nf=33 ad=957 as=957 pd=6619.14 ps=6619.14
+.ends lacoil_bias_tcap
