@@ -1,0 +1,121 @@
+# lacoil
+
+lacoil is a power-gated Colpitts oscillator macro on SKY130 for the inductance-to-frequency front end of an
+industrial position sensor. It drives an off-die sensor tank (4.7 uH with 330 pF, Q 10 to 40) near 3.35 MHz,
+regulates the tank amplitude near 0.47 V peak with a 6-bit floating-point tail DAC, and hands the tank's
+frequency, divided by two, to the sensor chip's counter. When EN rises, a sequencer sets the tail to full
+scale, binary-searches the 64 codes for the lowest one that clears the detector threshold, and asserts READY.
+
+The core is a common-drain nfet_01v8_lvt in its own p-well tied to its source, with a cap_mim_m3_1 divider
+(C1 250.9 pF, C2 376.4 pF) sized from the exact negative conductance G = gm k(1-k)/(1+r^2). It runs as a
+weakly nonlinear large-signal LC amplifier, fed by 31 source-switched cascoded unit cells of 5 uA (16 always
+on, groups of 8, 4, 2 and 1) whose bias an exponent replica scales by 1, 2, 4 or 8.
+
+## Block diagram
+
+```
+ IREF (10 uA sink) --> lacoil_bias: cascode PMOS mirror, EN level shifter, TREF replica and buffer, C_T 2 nF
+                          |  IB_DAC, IB_DET, IB_SQ, ENA, ENA_B        |
+ sensor L || C || Rp:  TANK -------------------------------------- TREF
+                          |                                          |
+ lacoil_core:  core device (gate TANK, drain VDDA, source and p-well SRC), C1 TANK-SRC, C2 SRC-TREF,
+               31 tail unit cells on SRC switched by CODE[3:0]
+ lacoil_dac:   exponent replica (x1 x2 x4 x8) selected by CODE[5:4], cascode bias, filtered and bypassed lines
+ lacoil_det:   TANK --> peak follower --> PK        VTH --> threshold follower (1/9 width) --> TH
+ lacoil_cmp:   StrongARM on CLK, PK against TH, SR latch held low in power-down --> CMP
+ lacoil_sq:    SRC --> C_sq --> resistive-feedback inverter --> buffer --> SQ --> dfrbp (divide by 2) --> FOUT
+ lacoil_seq:   SystemVerilog sequencer, cosimulated with d_cosim: CLK, EN, CMP --> CODE[5:0], DRST, READY, NOOSC
+```
+
+## Pins
+
+| Pin | Type | Level | Function |
+|---|---|---|---|
+| VDDA | supply | 1.6 to 2.0 V | analog supply |
+| VDDD | supply | 1.6 to 1.95 V | logic supply, sequencer, code buffers, counter flop |
+| VSS | ground | 0 V | common ground |
+| TANK | analog | TREF +/- 0.6 V regulated | sensor hot end, core gate |
+| TREF | analog out | 1.05 to 1.25 V | sensor cold end, tank DC level |
+| IREF | analog in | 10 uA sink | reference, pulled out of the mirror by your sink; tied to VSS in power-down |
+| VTH | analog in | TREF + 0.45 V | detector threshold; must be within 10 mV of TREF + 0.45 V 15 us after EN rises |
+| CLK | in | VDDD | 1 MHz, sequencer and comparator |
+| EN | in | VDDD | high runs, low powers down; keep it low until VDDD is valid |
+| READY | out | VDDD | the search is done and the code is held |
+| NOOSC | out | VDDD | full scale never cleared the threshold; CODE stays at 63 |
+| CODE[5:0] | out | VDDD | regulated code, exponent CODE[5:4], mantissa CODE[3:0] |
+| FOUT | out | VDDD | counter flop output, half the tank frequency |
+
+During START the tank swings well beyond the regulated range (TANK from -1.2 to 3.4 V at Q 40 in the
+schematic runs below). This is an open item; see the design review's finding S1.
+
+## Results
+
+Every figure below is from the schematic (kind models; no block is drawn yet). Unless a row says otherwise
+it comes from run A, the first whole `signoff run signoff/lacoil.toml` of this revision. Run B is
+`signoff sim signoff/lacoil.toml pd --corner ff_hot` after the power-down bench's reference was moved off
+VDDA. The CI run of the final commit repeats every row; its log is CI's own.
+
+| Row | Figure | Limit | Worst corner | Source | Run |
+|---|---|---|---|---|---|
+| wakeup | 119.5 us (116.5 to 119.5) | at most 150 us | ff_hot, Q 10 | schematic | A |
+| amplitude | 0.446 V (0.446 to 0.462) | 0.40 to 0.60 V | ff_hot, Q 10 | schematic | A |
+| amplitude_mismatch | 0.439 V (0.439 to 0.456), 5 samples | 0.40 to 0.60 V | tt, Q 20 | schematic | A |
+| phase_noise (estimate) | -132.0 dBc/Hz (-134.5 to -132.0) | at most -125 | ff_hot | schematic | A |
+| phase_noise_stretch (estimate) | -132.0 dBc/Hz | at most -130 | ff_hot | schematic | A |
+| pushing | 25.3 ppm (3.9 to 25.3), tt at 27 C not measured | at most 500 ppm | ff_hot, -40 C | schematic | A |
+| pushing_stretch | 25.3 ppm | at most 100 ppm | ff_hot, -40 C | schematic | A |
+| powerdown_current | 0.167 uA | at most 5 uA | ff_hot | schematic | B |
+| active_current | 0.428 mA | at most 1.0 mA | tt, Q 20 | schematic | A |
+| model_fit | not built | at most 10 % | | | |
+| function_typical | 1.000 | 0.999 to 1.001 | tt, Q 20 | schematic | A |
+| function | 1.000 at every corner | 0.999 to 1.001 | | schematic | A |
+| dac_monotonic | 2.56 % (2.56 to 3.27), 10 samples | at least 0 | ss_cold | schematic | A |
+| squarer_stability | 56.0 deg (56.0 to 65.2) | at least 45 deg | tt | schematic | A |
+| squarer_startup | 2.86 us (1.94 to 2.86) | at most 10 us | ss_cold | schematic | A |
+| tref_stability | 79.6 deg (79.6 to 84.1) | at least 45 deg | tt | schematic | A |
+| tref_startup | 9.11 us (8.39 to 9.11) | at most 10 us | ss_cold | schematic | A |
+| logic_bench, logic_reset | not built | 0 | | | |
+| flow_violations, flow_setup_slack, flow_hold_slack | not built | 0, 0 ns, 0 ns | | | |
+
+Rows of the project's own:
+
+| Row | Figure | Limit | Worst corner | Source | Run |
+|---|---|---|---|---|---|
+| det_trip | 0.440 V (0.440 to 0.452) | 0.43 to 0.51 V | ff_hot | schematic | A |
+| regulated_loop_gain | 1.25 to 3.19 (tt: 1.48, 2.14, 2.69 at Q 10, 20, 40) | 1.3 to 2.0 | ss_cold, Q 40 | schematic | A |
+| start_gate_stress | 3.24 V (1.60 to 3.24) | at most 2.0 V | ff_hot, Q 40 | schematic | A |
+| start_pwell_forward | 0.89 V (0.04 to 0.89) | at most 0.3 V | ff_hot, Q 40 | schematic | A |
+| rewake_wakeup, rewake_amplitude | not measured in run A (time-out) | 150 us; 0.40 to 0.60 V | tt, Q 20 | schematic | CI |
+
+Rows not met and parts not built yet are listed in signoff/pending, which CI prints. The phase noise is an
+estimate from .noise with the loop opened at the gate, the core device's drain noise scaled to its
+large-signal gm (divided by the regulated loop gain). Flicker upconversion is not counted.
+
+## Using it
+
+You need the tools of this machine on PATH: ngspice 45, Icarus Verilog, Python 3 with NumPy and pytest,
+and signoff. signoff is the project's sign-off tool, and the project needs it to judge every row. Its last
+line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands
+in signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make sim` | builds the sequencer for d_cosim and runs the wake-up at tt, Q 20; prints wake_us, amp_v, code and iact_ma among the figures |
+| `make test` | runs the Python tests, then `signoff run` on each configuration in signoff/ |
+
+CI (`.ci/run`) installs what it uses, builds from source, runs `make test` and prints signoff/pending.
+Run A took 81 minutes on 8 cores (478 CPU minutes). The longest decks on one core are rewake (310 us of
+transient, about 30 minutes) and wake (165 us, about 15 minutes), against an aim of 5 minutes for wake
+and 30 minutes for CI. The flop's charge tolerance (see doc/failures.md) costs half of that.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one block a file, the top level lacoil.spice, the sequencer's simulation view |
+| rtl/, mk/ | the sequencer and its Icarus build |
+| benches/ | ngspice decks, their post scripts and the phase-noise command bench |
+| lacoil/ | Python measurement code: phase noise, noise tables, waveforms, wake-up figures |
+| signoff/ | lacoil.toml, the locked lacoil.limits.toml, pending |
+| tests/ | pytest, tests/cases/, tests/faults/ |
+| doc/ | design review table and design failure notes |
