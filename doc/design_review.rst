@@ -42,7 +42,7 @@ First review
      - Full-scale kicks after START leave the amplitude high, so a low code reads clear.
      - blocks rows
      - No kick at full scale after START; a failed trial kicks at the lowest cleared code.
-     - Sequencer bench in Icarus outside CI; seqtb is not built yet (pending).
+     - Not covered in the project yet: seqtb is pending. The sequence was exercised during design in an Icarus bench that is not part of the project.
    * - R6
      - The peak follower runs at about nine times the matched follower's current density, so the trip is high.
      - blocks rows
@@ -72,7 +72,7 @@ First review
      - EN released inside the recovery window splits the state register.
      - minor
      - Two-flop synchroniser with asynchronous assert; unused states return to OFF; EN edge mid-cycle in wake.
-     - Sequencer bench in Icarus outside CI; logic_reset is not built yet (pending).
+     - EN edge mid-cycle in wake and rewake. logic_reset and seqtb are pending; the design-time Icarus bench is not part of the project.
    * - R12
      - During START at Q 40 the tank swing exceeds the regulated range.
      - degrades

@@ -50,30 +50,29 @@ schematic runs below). This is an open item; see the design review's finding S1.
 
 ## Results
 
-Every figure below is from the schematic (kind models; no block is drawn yet). Unless a row says otherwise
-it comes from run A, the first whole `signoff run signoff/lacoil.toml` of this revision. Run B is
-`signoff sim signoff/lacoil.toml pd --corner ff_hot` after the power-down bench's reference was moved off
-VDDA. The CI run of the final commit repeats every row; its log is CI's own.
+Every figure below is from the schematic (kind models; no block is drawn yet) and comes from run C, the CI
+run (`.ci/run`, whole `signoff run signoff/lacoil.toml`) of commit b913e9e in a fresh clone. Ranges give the
+lowest and highest value over the corners, Q values, temperatures or samples that the row asks for.
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| wakeup | 119.5 us (116.5 to 119.5) | at most 150 us | ff_hot, Q 10 | schematic | A |
-| amplitude | 0.446 V (0.446 to 0.462) | 0.40 to 0.60 V | ff_hot, Q 10 | schematic | A |
-| amplitude_mismatch | 0.439 V (0.439 to 0.456), 5 samples | 0.40 to 0.60 V | tt, Q 20 | schematic | A |
-| phase_noise (estimate) | -132.0 dBc/Hz (-134.5 to -132.0) | at most -125 | ff_hot | schematic | A |
-| phase_noise_stretch (estimate) | -132.0 dBc/Hz | at most -130 | ff_hot | schematic | A |
-| pushing | 25.3 ppm (3.9 to 25.3), tt at 27 C not measured | at most 500 ppm | ff_hot, -40 C | schematic | A |
-| pushing_stretch | 25.3 ppm | at most 100 ppm | ff_hot, -40 C | schematic | A |
-| powerdown_current | 0.167 uA | at most 5 uA | ff_hot | schematic | B |
-| active_current | 0.428 mA | at most 1.0 mA | tt, Q 20 | schematic | A |
+| wakeup | 119.5 us (116.5 to 119.5) | at most 150 us | ff_hot, Q 10 | schematic | C |
+| amplitude | 0.446 V (0.446 to 0.462) | 0.40 to 0.60 V | ff_hot, Q 10 | schematic | C |
+| amplitude_mismatch | 0.439 V (0.439 to 0.456), 5 samples | 0.40 to 0.60 V | tt, Q 20 | schematic | C |
+| phase_noise (estimate) | -132.0 dBc/Hz (-134.5 to -132.0) | at most -125 | ff_hot | schematic | C |
+| phase_noise_stretch (estimate) | -132.0 dBc/Hz | at most -130 | ff_hot | schematic | C |
+| pushing | 26.3 ppm (3.8 to 26.3) | at most 500 ppm | ff_hot, -40 C | schematic | C |
+| pushing_stretch | 26.3 ppm | at most 100 ppm | ff_hot, -40 C | schematic | C |
+| powerdown_current | 0.167 uA | at most 5 uA | ff_hot | schematic | C |
+| active_current | 0.418 mA | at most 1.0 mA | tt, Q 20 | schematic | C |
 | model_fit | not built | at most 10 % | | | |
-| function_typical | 1.000 | 0.999 to 1.001 | tt, Q 20 | schematic | A |
-| function | 1.000 at every corner | 0.999 to 1.001 | | schematic | A |
-| dac_monotonic | 2.56 % (2.56 to 3.27), 10 samples | at least 0 | ss_cold | schematic | A |
-| squarer_stability | 56.0 deg (56.0 to 65.2) | at least 45 deg | tt | schematic | A |
-| squarer_startup | 2.86 us (1.94 to 2.86) | at most 10 us | ss_cold | schematic | A |
-| tref_stability | 79.6 deg (79.6 to 84.1) | at least 45 deg | tt | schematic | A |
-| tref_startup | 9.11 us (8.39 to 9.11) | at most 10 us | ss_cold | schematic | A |
+| function_typical | 1.000 | 0.999 to 1.001 | tt, Q 20 | schematic | C |
+| function | 1.000 at every corner | 0.999 to 1.001 | | schematic | C |
+| dac_monotonic | 2.56 % (2.56 to 3.27), 10 samples | at least 0 | ss_cold | schematic | C |
+| squarer_stability | 56.0 deg (56.0 to 65.2) | at least 45 deg | tt | schematic | C |
+| squarer_startup | 2.86 us (1.94 to 2.86) | at most 10 us | ss_cold | schematic | C |
+| tref_stability | 79.6 deg (79.6 to 84.1) | at least 45 deg | tt | schematic | C |
+| tref_startup | 9.11 us (8.39 to 9.11) | at most 10 us | ss_cold | schematic | C |
 | logic_bench, logic_reset | not built | 0 | | | |
 | flow_violations, flow_setup_slack, flow_hold_slack | not built | 0, 0 ns, 0 ns | | | |
 
@@ -81,11 +80,11 @@ Rows of the project's own:
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| det_trip | 0.440 V (0.440 to 0.452) | 0.43 to 0.51 V | ff_hot | schematic | A |
-| regulated_loop_gain | 1.25 to 3.19 (tt: 1.48, 2.14, 2.69 at Q 10, 20, 40) | 1.3 to 2.0 | ss_cold, Q 40 | schematic | A |
-| start_gate_stress | 3.24 V (1.60 to 3.24) | at most 2.0 V | ff_hot, Q 40 | schematic | A |
-| start_pwell_forward | 0.89 V (0.04 to 0.89) | at most 0.3 V | ff_hot, Q 40 | schematic | A |
-| rewake_wakeup, rewake_amplitude | not measured in run A (time-out) | 150 us; 0.40 to 0.60 V | tt, Q 20 | schematic | CI |
+| det_trip | 0.440 V (0.440 to 0.452) | 0.43 to 0.51 V | ff_hot | schematic | C |
+| regulated_loop_gain | 1.25 to 3.19 (tt: 1.48, 2.14, 2.69 at Q 10, 20, 40) | 1.3 to 2.0 | ss_cold, Q 40 | schematic | C |
+| start_gate_stress | 3.24 V (1.60 to 3.24) | at most 2.0 V | ff_hot, Q 40 | schematic | C |
+| start_pwell_forward | 0.89 V (0.04 to 0.89) | at most 0.3 V | ff_hot, Q 40 | schematic | C |
+| rewake_wakeup, rewake_amplitude | 122.5 us, 0.468 V | at most 150 us; 0.40 to 0.60 V | tt, Q 20 | schematic | C |
 
 Rows not met and parts not built yet are listed in signoff/pending, which CI prints. The phase noise is an
 estimate from .noise with the loop opened at the gate, the core device's drain noise scaled to its
@@ -104,9 +103,10 @@ in signoff/pending.
 | `make test` | runs the Python tests, then `signoff run` on each configuration in signoff/ |
 
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test` and prints signoff/pending.
-Run A took 81 minutes on 8 cores (478 CPU minutes). The longest decks on one core are rewake (310 us of
-transient, about 30 minutes) and wake (165 us, about 15 minutes), against an aim of 5 minutes for wake
-and 30 minutes for CI. The flop's charge tolerance (see doc/failures.md) costs half of that.
+Run C took 107 minutes on 8 cores (615 CPU minutes), 18 of them in the planted fault. The longest deck on one core is rewake (310 us of transient,
+about 36 minutes, at the end of the run), and wake (165 us) takes about 15 minutes. Both
+are far over the aims of 5 minutes for wake and 30 minutes for CI. The flop's charge tolerance (see
+doc/failures.md) costs half of the deck time.
 
 ## Layout of the repository
 
