@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lacoil import waveform, wake  # noqa: E402
 
-# Frequency windows of 40 cycles, 10 us after each supply step
+# Frequency windows of 40 cycles, 9 and 12 us after the supply steps to 1.6 and 2.0 V
 LOW_WINDOW = (150e-6, 162e-6)
 HIGH_WINDOW = (175e-6, 187e-6)
 
