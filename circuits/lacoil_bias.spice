@@ -143,10 +143,7 @@ Cw_lsb LSB VSS 2f $ wire estimate
 .ends lacoil_bias_shift
 
 * C_T, 2 nF of inversion MOS capacitance
-* Four 3300 x 20 um gates give 2.0 nF at 1.05 to 1.25 V, about 0.26 mm2.
+* 132 fingers of 100 x 20 um give 2.0 nF at 1.05 to 1.25 V, about 0.26 mm2.
 .subckt lacoil_bias_tcap TREF VSS
-XMC1 VSS TREF VSS VSS sky130_fd_pr__nfet_01v8 w=3300 l=20 nf=33 ad=957 as=957 pd=6619.14 ps=6619.14
-XMC2 VSS TREF VSS VSS sky130_fd_pr__nfet_01v8 w=3300 l=20 nf=33 ad=957 as=957 pd=6619.14 ps=6619.14
-XMC3 VSS TREF VSS VSS sky130_fd_pr__nfet_01v8 w=3300 l=20 nf=33 ad=957 as=957 pd=6619.14 ps=6619.14
-XMC4 VSS TREF VSS VSS sky130_fd_pr__nfet_01v8 w=3300 l=20 nf=33 ad=957 as=957 pd=6619.14 ps=6619.14
+XMC VSS TREF VSS VSS sky130_fd_pr__nfet_01v8 w=13200 l=20 nf=132 ad=3828 as=3828 pd=26476.56 ps=26476.56
 .ends lacoil_bias_tcap
