@@ -9,9 +9,9 @@ include mk/seq.mk
 
 all: seq
 
-# Run the wake-up at the typical corner, Q 20
+# Run one wake-up at the typical corner, Q 20, without mismatch samples
 sim: seq
-	signoff sim signoff/lacoil.toml wake --corner tt --at q=20
+	signoff sim signoff/lacoil.toml wake --corner tt --at q=20 --samples 0
 
 test: pytest signoff
 

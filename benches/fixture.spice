@@ -38,16 +38,5 @@ Rclk clk_set clk 100
 * Enable, 2 ns edge through 100 Ohm
 Ren en_set en 100
 
-* Macro
-Xlacoil vdda vddd 0 tank tref iref vth clk en ready noosc code0 code1 code2 code3 code4 code5 fout lacoil
-
-* Loads, the counter's input and the pins' wiring
+* Counter input on FOUT
 Xcount fout 0 0 vddd vddd count_in sky130_fd_sc_hd__buf_2
-Cready ready 0 10f
-Cnoosc noosc 0 10f
-Ccode0 code0 0 10f
-Ccode1 code1 0 10f
-Ccode2 code2 0 10f
-Ccode3 code3 0 10f
-Ccode4 code4 0 10f
-Ccode5 code5 0 10f

@@ -1,6 +1,7 @@
 lacoil power-down current
 .include $ROOT/circuits/lacoil.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/macro.spice
 .param q=20
 Vdda vdda 0 {vdd}
 

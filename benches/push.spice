@@ -1,21 +1,46 @@
 lacoil frequency pushing at a held code
 .include $ROOT/circuits/lacoil.spice
 .include $ROOT/benches/fixture.spice
-.param q=20
 
-* Search at the corner's supply, then VDDA to 1.6 V at 140 us and to 2.0 V at 162 us
-Vdda vdda 0 pwl(0 {vdd} 140u {vdd} 141u 1.6 162u 1.6 163u 2.0)
-Ven en_set 0 pwl(0 0 5.5u 0 5.502u {vddd})
+* Hold the regulated code of tt, Q 20
+.param q=20 code=29
 
-* Hold the time step at 1 ns from 148 us, so that both frequency windows see the same integration error
-Vstep step 0 pulse(0 1 148u 1n 1n 0 2n)
+* Analog blocks and the flop, without the sequencer, enabled from the start
+Xanalog vdda vddd 0 tank tref iref vth clk en cmp drst code0 code1 code2 code3 code4 code5 fout lacoil_analog
+Ven en_set 0 {vddd}
+
+* Code lines and DRST through the buffers' output resistance
+Vcode0 code0_set 0 {vddd*(floor(code/1) - 2*floor(code/2))}
+Vcode1 code1_set 0 {vddd*(floor(code/2) - 2*floor(code/4))}
+Vcode2 code2_set 0 {vddd*(floor(code/4) - 2*floor(code/8))}
+Vcode3 code3_set 0 {vddd*(floor(code/8) - 2*floor(code/16))}
+Vcode4 code4_set 0 {vddd*(floor(code/16) - 2*floor(code/32))}
+Vcode5 code5_set 0 {vddd*floor(code/32)}
+Rcode0 code0_set code0 100
+Rcode1 code1_set code1 100
+Rcode2 code2_set code2 100
+Rcode3 code3_set code3 100
+Rcode4 code4_set code4 100
+Rcode5 code5_set code5 100
+Vdrst drst_set 0 0
+Rdrst drst_set drst 100
+Xcmp_load cmp 0 0 vddd vddd cmp_in sky130_fd_sc_hd__buf_2
+
+* Start the tank near its amplitude with a 50 ns kick
+Ikick tref tank pulse(0 4.5m 0.2u 1n 1n 50n 1)
+
+* VDDA at 1.6 V, then stepped to 2.0 V at 22.5 us
+Vdda vdda 0 pwl(0 1.6 22.5u 1.6 23.5u 2.0)
+
+* Fix the time step at 0.5 ns from 10 us, so that both frequency windows see the same integration error
+Vstep step 0 pulse(0 1 10u 0.5n 0.5n 0 1n)
 Rstep step 0 1meg
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(tank) v(tref) v(ready) v(vddd)
-tran 4n 187u 0 4n
-wrdata push.dat v(tank) v(tref) v(ready) v(vddd)
+save v(tank) v(tref)
+tran 4n 44u 0 4n
+wrdata push.dat v(tank) v(tref)
 .endc
 .end

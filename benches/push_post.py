@@ -8,9 +8,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lacoil import waveform, wake  # noqa: E402
 
-# Frequency windows of 40 cycles, 9 and 12 us after the supply steps to 1.6 and 2.0 V
-LOW_WINDOW = (150e-6, 162e-6)
-HIGH_WINDOW = (175e-6, 187e-6)
+# Frequency windows of 40 cycles, 9.5 and 8 us after the tank's kick and the supply step
+LOW_WINDOW = (10e-6, 22.5e-6)
+HIGH_WINDOW = (31.5e-6, 44e-6)
+
+
+def amplitude(t, tank, tref, window):
+    times, peaks = waveform.cycle_peaks(t, tank, tref)
+    inside = (times > window[0]) & (times < window[1])
+    if not inside.any():
+        raise SystemExit(f"no tank cycle inside {window[0] * 1e6:.1f} to {window[1] * 1e6:.1f} us")
+    return float(peaks[inside].mean())
 
 
 def main():
@@ -18,16 +26,15 @@ def main():
     columns = wake.read_columns(run / "push.dat")
     t, tank, tref = columns["time"], columns["v(tank)"], columns["v(tref)"]
 
-    # Require the search to have ended before the first window
-    logic = 0.5 * float(columns["v(vddd)"][-1])
-    ready = wake.first_rise_after(t, columns["v(ready)"], logic, 0.0)
-    if ready > LOW_WINDOW[0] - 10e-6:
-        raise SystemExit(f"ready rose at {ready * 1e6:.1f} us, too late for the first window")
-    print(f"ready at {ready * 1e6:.2f} us")
+    # Report the amplitude that each window holds
+    low_amplitude = amplitude(t, tank, tref, LOW_WINDOW)
+    high_amplitude = amplitude(t, tank, tref, HIGH_WINDOW)
+    print(f"amplitude at 1.6 V {low_amplitude:.4f} V, at 2.0 V {high_amplitude:.4f} V")
 
-    low = waveform.frequency(t, tank, tref, *LOW_WINDOW, min_cycles=30)
-    high = waveform.frequency(t, tank, tref, *HIGH_WINDOW, min_cycles=30)
+    low = waveform.frequency(t, tank, tref, *LOW_WINDOW, min_cycles=40)
+    high = waveform.frequency(t, tank, tref, *HIGH_WINDOW, min_cycles=40)
     print(f"f at 1.6 V {low / 1e6:.6f} MHz, at 2.0 V {high / 1e6:.6f} MHz")
+    print(f"amp_v = {low_amplitude:.6g}")
     print(f"push_ppm = {abs(high - low) / low * 1e6:.6g}")
 
 

@@ -15,7 +15,7 @@ def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     columns = wake.read_columns(run / "wake.dat")
     t = columns["time"]
-    tank, tref, src = columns["v(tank)"], columns["v(tref)"], columns["v(xlacoil.src)"]
+    tank, tref, src = columns["v(tank)"], columns["v(tref)"], columns["v(xlacoil.xanalog.src)"]
     vdda = columns["v(vdda)"]
     logic = 0.5 * float(columns["v(vddd)"][-1])
     end = float(t[-1])
@@ -33,8 +33,9 @@ def main():
     # Count the flop against the tank after ready
     ratio = 2.0 * waveform.frequency_ratio(t, columns["v(fout)"], tank, logic, tref, start=ready + 1e-6, stop=end)
 
-    # Supply current, code and review figures
-    iact = -1e3 * wake.time_average(t, columns["i(vdda)"], end - 2 * WINDOW, end)
+    # Take the frequency, the supply current and the review figures over the final window
+    frequency = waveform.frequency(t, tank, tref, start=end - WINDOW, stop=end)
+    iact = -1e3 * wake.time_average(t, columns["i(vdda)"], end - WINDOW, end)
     code = wake.code([columns[f"v(code{i})"][-1] for i in range(6)], logic)
     noosc = int(columns["v(noosc)"][-1] > logic)
     ripple = 1e3 * wake.half_swing(t, tref, end - WINDOW, end)
@@ -44,7 +45,8 @@ def main():
     after = t > enable
     gate_drain = abs(tank - vdda)[after].max()
     gate_source = abs(tank - src)[after].max()
-    forward = float((src - tref)[after].max())
+    # The deep n-well sits on VDDA, so the p-well (SRC) forward-biases it only above VDDA
+    forward = float((src - vdda)[after].max())
     # Take VTH's own final value as its target, since TREF carries the tank's ripple and VTH does not
     vth = columns["v(vth)"]
     vth_settle = 1e6 * waveform.settle_time(t, vth, wake.time_average(t, vth, end - WINDOW, end), 0.01, start=enable)
@@ -52,6 +54,7 @@ def main():
     figures = {
         "wake_us": wake_us,
         "amp_v": final,
+        "f_mhz": frequency / 1e6,
         "count_ratio": ratio,
         "iact_ma": iact,
         "code": code,
