@@ -5,8 +5,9 @@ lacoil frequency pushing at a held code
 * Hold the regulated code of tt, Q 20
 .param q=20 code=29
 
-* Analog blocks and the flop, without the sequencer, enabled from the start
-Xanalog vdda vddd 0 tank tref iref vth clk en cmp drst code0 code1 code2 code3 code4 code5 fout lacoil_analog
+* Analog blocks and the counter flop, without the sequencer, enabled from the start
+Xanalog vdda vddd 0 tank tref iref vth clk en cmp drst code0 code1 code2 code3 code4 code5 sq lacoil_analog
+Xdiv sq fout_b en 0 0 vddd vddd fout fout_b sky130_fd_sc_hd__dfrbp_1
 Ven en_set 0 {vddd}
 
 * Code lines and DRST through the buffers' output resistance

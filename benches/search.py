@@ -42,41 +42,15 @@ Cvth vth 0 2.7n
 Vclk clk_set 0 pulse(0 {vddd} 0 2n 2n 498n 1u)
 Rclk clk_set clk 100
 
-* Blocks, connected as in the top level
-Xbias iref en ib_dac ib_det ib_sq tref ena ena_b vdda vddd 0 lacoil_bias
-Xdac ib_dac code4 code5 ena vb_cs vb_cas vdda 0 lacoil_dac
-Xcore tank src tref vb_cs vb_cas code0 code1 code2 code3 vdda 0 lacoil_core
-Xdet tank vth drst ib_det pk th ena vdda 0 lacoil_det
-Xcmp pk th clk cmp ena vdda 0 lacoil_cmp
-Xsq src ib_sq sq ena ena_b vdda 0 lacoil_sq
-
-* Wire estimates of the top level
-Cw_tank tank 0 0.5p
-Cw_src src 0 0.3p
-Cw_tref tref 0 0.5p
-Cw_ibdac ib_dac 0 50f
-Cw_ibdet ib_det 0 50f
-Cw_ibsq ib_sq 0 50f
-Cw_ena ena 0 50f
-Cw_enab ena_b 0 50f
-Cw_vbcs vb_cs 0 0.1p
-Cw_vbcas vb_cas 0 0.1p
-Cw_pk pk 0 10f
-Cw_th th 0 10f
-Cw_cmp cmp 0 10f
-Cw_drst drst 0 20f
-Cw_sq sq 0 10f
-Cw_code0 code0 0 30f
-Cw_code1 code1 0 30f
-Cw_code2 code2 0 30f
-Cw_code3 code3 0 30f
-Cw_code4 code4 0 20f
-Cw_code5 code5 0 20f
+* Analog level of the macro, without the sequencer and the flop
+Xanalog vdda vddd 0 tank tref iref vth clk en cmp drst code0 code1 code2 code3 code4 code5 sq lacoil_analog
 
 * Loads, the sequencer's CMP input and the counter flop's clock pin (1.8 fF in the kit's Liberty)
 Ccmp_input cmp 0 5f
 Cflop_clock sq 0 1.8f
 """
+
+ANALOG = Path(__file__).resolve().parents[1] / "circuits" / "lacoil_analog.spice"
 
 # Logic lines through about the output resistance of the kit's buf_2
 LINE_OHMS = 500
@@ -135,6 +109,7 @@ class Bench:
         lines = [f"* lacoil search trial at code {code}",
                  f".include {self.header}",
                  f".include {self.netlist}",
+                 f".include {ANALOG}",
                  CIRCUIT]
 
         # Drive the code lines
