@@ -24,13 +24,14 @@ Bm3 m3 0 v = {vddd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
 Be0 e0 0 v = {vddd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
 Be1 e1 0 v = {vddd}*floor((v(code)+0.5)/32)
 
-Xbias iref en ib_dac ib_det ib_sq tref ena ena_b vdda vddd 0 lacoil_bias
+Xbias iref en ib_dac ib_det ib_sq ib_cl tref ena ena_b vdda vddd 0 lacoil_bias
 Xdac ib_dac e0 e1 ena vb_cs vb_cas vdda 0 lacoil_dac
 Xcore tank src tref vb_cs vb_cas m0 m1 m2 m3 vdda 0 lacoil_core
 
 * Loads on the unused bias outputs, the receiving blocks' diodes
 XMload_det ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMload_sq ib_sq ib_sq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload_cl ib_cl ib_cl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 * Sweep all 64 codes

@@ -1,5 +1,6 @@
 """Phase-noise estimate of the core at its regulated code"""
 
+import math
 import os
 import re
 import sys
@@ -25,11 +26,12 @@ SOURCES = {
     + [f"*.xbias.xcore.{name}.*" for name in ("xmd1", "xmd2", "xrc", "xmpg", "xmpc", "xma1", "xma2", "xmq1", "xmq2",
                                               "xme1", "xme2", "xmv1", "xmv2", "xmva", "xmvb", "xmvs", "xmvser",
                                               "xmst", "xmser", "xmpin", "xmn1", "xmn2", "xmtw", "xmts", "xmvbn",
-                                              "xmk1", "xmk2", "xmkd", "xmks", "xmvbc")],
+                                              "xmk1", "xmk2", "xmkd", "xmks", "xmvbc", "xmcl1", "xmcl2")],
     "tref": [f"*.xbias.xcore.{name}.*" for name in ("xmr1", "xmr2", "xmrc", "xrm", "xmrk", "xmri", "xmrs", "xmtr",
                                                    "xmot", "xmots", "xmia", "xmib", "xmla", "xmlb", "xmoa", "xmob",
                                                    "xmp", "xmbl", "xmbls", "xmdis", "xct", "xrl", "xcg", "xrtf", "xmtf", "xrbf", "xmbf")],
     "tank_loss": ["rp"],
+    "clamp": ["*.xclamp.*"],
 }
 
 # The gate leaves TANK through its poly resistance; the noise deck breaks it there
@@ -48,9 +50,10 @@ def circuit(header, netlist, q, code):
         "XMref_diode iref_gate iref_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "XMref_sink iref iref_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "Ven en 0 {vddd}",
-        "Xbias iref en ib_dac ib_det ib_sq tref ena ena_b vdda vddd 0 lacoil_bias",
+        "Xbias iref en ib_dac ib_det ib_sq ib_cl tref ena ena_b vdda vddd 0 lacoil_bias",
         "Xdac ib_dac m4 m5 ena vb_cs vb_cas vdda 0 lacoil_dac",
         "Xcore tank src tref vb_cs vb_cas m0 m1 m2 m3 vdda 0 lacoil_core",
+        "Xclamp tank tref ib_cl ena ena_b vdda 0 lacoil_clamp",
         "XMload_det ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "XMload_sq ib_sq ib_sq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
     ]
@@ -145,13 +148,20 @@ def main():
     # Put the device at its large-signal gm, where the loop gain is one, so its drain noise scales by 1/LG
     sources = core.noise(code, frequency)
     sources["drain"] /= loop_gain
+
+    # Add the clamp here, since the estimate takes exactly its six named sources
+    clamp = sources.pop("clamp")
     result = phase_noise.estimate(sources, rp_ohm=core.rp, amplitude_v=amplitude, f0_hz=frequency,
                                   inductance_h=INDUCTANCE, offset_hz=OFFSET_HZ)
+    total = sum(sources.values()) + clamp
+    total_dbc = phase_noise.phase_noise_dbc(total, core.rp, amplitude, frequency, result.q, OFFSET_HZ)
+    print(f"six sources {result.total_dbc_hz:.2f} dBc/Hz, with the clamp {total_dbc:.2f} dBc/Hz", flush=True)
 
-    figures = {"pn10k_dbc": result.total_dbc_hz, "code": code, "amp_v": amplitude, "f0_mhz": frequency / 1e6,
+    figures = {"pn10k_dbc": total_dbc, "code": code, "amp_v": amplitude, "f0_mhz": frequency / 1e6,
                "loop_gain": loop_gain, "r": r, "k": k, "amp_step_pct": step,
-               "noise_factor_db": result.noise_factor_db}
+               "noise_factor_db": 10 * math.log10(total / sources["tank_loss"])}
     figures.update({f"share_{name}_db": share for name, share in result.share_db.items()})
+    figures["share_clamp_db"] = 10 * math.log10(clamp / sources["tank_loss"]) if clamp > 0 else -math.inf
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

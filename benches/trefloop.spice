@@ -1,5 +1,6 @@
 lacoil_bias TREF buffer loop gain
 .include $ROOT/circuits/lacoil_bias.spice
+.include $ROOT/circuits/lacoil_clamp.spice
 
 * supplies
 VDDA vdda 0 {vdd}
@@ -16,8 +17,11 @@ REN en_src en 100
 
 * block with the loop opened between TREF and the OTA input
 * FB is a gate, so a series voltage probe gives the loop gain without loading correction.
-XDUT iref en ib_dac ib_det ib_sq tref fb ena ena_b vdda vddd 0 lacoil_bias_core
+XDUT iref en ib_dac ib_det ib_sq ib_cl tref fb ena ena_b vdda vddd 0 lacoil_bias_core
 VPROBE fb tref dc 0 ac 1
+
+* clamp on TREF, its source at the tank's DC level
+XCLAMP tref tref ib_cl ena ena_b vdda 0 lacoil_clamp
 
 * external load on TREF
 CEXT tref 0 700p

@@ -1,5 +1,6 @@
 lacoil_bias TREF start-up from 0 V
 .include $ROOT/circuits/lacoil_bias.spice
+.include $ROOT/circuits/lacoil_clamp.spice
 
 * supplies
 VDDA vdda 0 {vdd}
@@ -14,7 +15,10 @@ XMSINK iref iref_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 p
 VEN en_src 0 pwl(0 0 1u 0 1.002u {vddd} 30u {vddd} 30.002u 0)
 REN en_src en 100
 
-XDUT iref en ib_dac ib_det ib_sq tref ena ena_b vdda vddd 0 lacoil_bias
+XDUT iref en ib_dac ib_det ib_sq ib_cl tref ena ena_b vdda vddd 0 lacoil_bias
+
+* clamp on TREF, its source at the tank's DC level
+XCLAMP tref tref ib_cl ena ena_b vdda 0 lacoil_clamp
 
 * external load on TREF
 CEXT tref 0 700p

@@ -3,6 +3,7 @@
 .include $ROOT/circuits/lacoil_core.spice
 .include $ROOT/circuits/lacoil_dac.spice
 .include $ROOT/circuits/lacoil_bias.spice
+.include $ROOT/circuits/lacoil_clamp.spice
 .include $ROOT/circuits/lacoil_det.spice
 .include $ROOT/circuits/lacoil_cmp.spice
 .include $ROOT/circuits/lacoil_sq.spice
@@ -11,11 +12,14 @@
 .subckt lacoil VDDA VDDD VSS TANK TREF IREF VTH CLK EN READY NOOSC CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 FOUT
 
 * Bias, enable and tank DC level
-Xbias IREF EN IB_DAC IB_DET IB_SQ TREF ENA ENA_B VDDA VDDD VSS lacoil_bias
+Xbias IREF EN IB_DAC IB_DET IB_SQ IB_CL TREF ENA ENA_B VDDA VDDD VSS lacoil_bias
 
 * Oscillator and tail
 Xdac IB_DAC CODE4 CODE5 ENA VB_CS VB_CAS VDDA VSS lacoil_dac
 Xcore TANK SRC TREF VB_CS VB_CAS CODE0 CODE1 CODE2 CODE3 VDDA VSS lacoil_core
+
+* Trough clamp for START
+Xclamp TANK TREF IB_CL ENA ENA_B VDDA VSS lacoil_clamp
 
 * Amplitude detection
 Xdet TANK VTH DRST IB_DET PK TH ENA VDDA VSS lacoil_det
@@ -35,6 +39,7 @@ Cw_tref TREF VSS 0.5p
 Cw_ibdac IB_DAC VSS 50f
 Cw_ibdet IB_DET VSS 50f
 Cw_ibsq IB_SQ VSS 50f
+Cw_ibcl IB_CL VSS 50f
 Cw_ena ENA VSS 50f
 Cw_enab ENA_B VSS 50f
 Cw_vbcs VB_CS VSS 0.1p

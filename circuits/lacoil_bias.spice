@@ -1,11 +1,11 @@
 * lacoil bias and tank reference
-.subckt lacoil_bias IREF EN IB_DAC IB_DET IB_SQ TREF ENA ENA_B VDDA VDDD VSS
-XCORE IREF EN IB_DAC IB_DET IB_SQ TREF TREF ENA ENA_B VDDA VDDD VSS lacoil_bias_core
+.subckt lacoil_bias IREF EN IB_DAC IB_DET IB_SQ IB_CL TREF ENA ENA_B VDDA VDDD VSS
+XCORE IREF EN IB_DAC IB_DET IB_SQ IB_CL TREF TREF ENA ENA_B VDDA VDDD VSS lacoil_bias_core
 .ends lacoil_bias
 
 * Whole block with the buffer's feedback input as a port
 * The stability bench opens the loop between TREF and FB; lacoil_bias ties them together.
-.subckt lacoil_bias_core IREF EN IB_DAC IB_DET IB_SQ TREF FB ENA ENA_B VDDA VDDD VSS
+.subckt lacoil_bias_core IREF EN IB_DAC IB_DET IB_SQ IB_CL TREF FB ENA ENA_B VDDA VDDD VSS
 XSHIFT EN ENA ENA_B VDDA VDDD VSS lacoil_bias_shift
 
 * series switch and pin clamp
@@ -36,6 +36,10 @@ XMQ2 IB_SQ PC NQ VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 
 * IB_DET, 2 uA
 XME1 NE PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit
 XME2 IB_DET PC NE VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 unit
+
+* IB_CL, 2 uA, pulled to VSS in power-down by the clamp
+XMCL1 NC PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit
+XMCL2 IB_CL PC NC VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 unit
 
 * switch gate, 2 uA through a fifth of XMSER and a diode like the sink's
 XMV1 NV PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit
@@ -114,6 +118,7 @@ XCT TREF VSS lacoil_bias_tcap
 Cw_dac IB_DAC VSS 20f $ wire estimate
 Cw_det IB_DET VSS 20f $ wire estimate
 Cw_sq IB_SQ VSS 20f $ wire estimate
+Cw_cl IB_CL VSS 20f $ wire estimate
 Cw_ena ENA VSS 50f $ wire estimate
 Cw_enab ENA_B VSS 30f $ wire estimate
 Cw_tr TR VSS 5f $ wire estimate

@@ -83,3 +83,17 @@ plain inverter.
 ## Squarer positive feedback through a shared header
 One header for the self-biased inverter and the buffer closed a positive loop through its resistance. Each
 stage now has its own header.
+
+## Trough clamp too weak at ff, 125 C
+The first trough clamp was 100 um wide (20 fingers of 5 um, 20 uA at onset). At ff, 125 C, Q 40 and code 63
+it carried 2.3 mA at the trough and let TANK fall to 14 mV, which left 1.986 V across the core's gate oxide
+at VDDA 2.0 V. The onset there is 0.28 V, so the device needed 0.27 V of extra gate drive. The clamp is now
+200 um wide with the replica kept at two fingers, so the onset current is 40 uA. The START trough is now 58 mV
+at ff_hot, and the clamp still takes only 0.05 uA at the regulated trough of Q 40 at that corner.
+
+## Gate stress read the power-down rest
+Measured from the enable edge, the START bench's gate stress came out at 2.00003 V at ff_hot whatever the
+clamp's size. Until TREF rises, TANK rests at VSS, so VDDA - TANK is the supply itself. At the enable edge the
+channel charge of TREF's discharge switch pulls TREF and TANK 33 uV below VSS, and the bench's noise source
+moves them by microvolts either way. The stress window now opens once TREF passes 50 mV. tank_min_v is still
+taken from the enable edge, so an excursion there is printed.
