@@ -8,6 +8,7 @@ set wr_vecnames
 save v(tank) v(tref) v(vth) v(en) v(vdda) v(vddd) v(fout) v(ready) v(noosc) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdda) v(xlacoil.xanalog.src)
 save @m.xlacoil.xanalog.xcore.xu16_0.xmcas.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xlacoil.xanalog.xcore.xu16_0.xmcas.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xlacoil.xanalog.xcore.xu16_0.xmcs.msky130_fd_pr__nfet_01v8[vds] @m.xlacoil.xanalog.xcore.xu16_0.xmcs.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xlacoil.xanalog.xclamp.xmcn.msky130_fd_pr__nfet_01v8[id]
 
 * Run to READY, then on for the final window
 stop when v(ready) > 0.8
@@ -25,5 +26,6 @@ let cas_vds = @m.xlacoil.xanalog.xcore.xu16_0.xmcas.msky130_fd_pr__nfet_01v8_lvt
 let cas_vdsat = @m.xlacoil.xanalog.xcore.xu16_0.xmcas.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let cs_vds = @m.xlacoil.xanalog.xcore.xu16_0.xmcs.msky130_fd_pr__nfet_01v8[vds]
 let cs_vdsat = @m.xlacoil.xanalog.xcore.xu16_0.xmcs.msky130_fd_pr__nfet_01v8[vdsat]
-wrdata wake.dat v(tank) v(tref) v(vth) v(en) v(vdda) v(vddd) v(fout) v(ready) v(noosc) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdda) v(xlacoil.xanalog.src) cas_vds cas_vdsat cs_vds cs_vdsat
+let clamp_id = @m.xlacoil.xanalog.xclamp.xmcn.msky130_fd_pr__nfet_01v8[id]
+wrdata wake.dat v(tank) v(tref) v(vth) v(en) v(vdda) v(vddd) v(fout) v(ready) v(noosc) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdda) v(xlacoil.xanalog.src) cas_vds cas_vdsat cs_vds cs_vdsat clamp_id
 .endc

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from lacoil import waveform, wake  # noqa: E402
 
 WINDOW = 5e-6
+REST_V = 0.05
 
 
 def main():
@@ -43,8 +44,15 @@ def main():
     margin = min(float((columns[f"{device}_vds"] - columns[f"{device}_vdsat"])[late].min())
                  for device in ("cas", "cs"))
     after = t > enable
-    gate_drain = abs(tank - vdda)[after].max()
-    gate_source = abs(tank - src)[after].max()
+
+    # Open the stress window once TREF leaves VSS
+    # Until then the core rests as in power-down, with TANK at VSS and the supply itself across its gate and
+    # drain. The rest is printed on its own, because charge from the enable edge moves it by microvolts.
+    powered = t > wake.first_rise_after(t, tref, REST_V, enable)
+    gate_drain = abs(tank - vdda)[powered].max()
+    gate_source = abs(tank - src)[powered].max()
+    rest = float(abs(tank - vdda)[after & ~powered].max())
+    clamp = 1e6 * float(columns["clamp_id"][late].max())
     # The deep n-well sits on VDDA, so the p-well (SRC) forward-biases it only above VDDA
     forward = float((src - vdda)[after].max())
     # Take VTH's own final value as its target, since TREF carries the tank's ripple and VTH does not
@@ -65,6 +73,8 @@ def main():
         "tank_min_v": float(tank[after].min()),
         "gate_stress_v": float(max(gate_drain, gate_source)),
         "pwell_forward_v": forward,
+        "rest_stress_v": rest,
+        "clamp_ua": clamp,
         "vth_settle_us": vth_settle,
     }
     for name, value in figures.items():

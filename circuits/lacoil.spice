@@ -6,6 +6,7 @@
 .include $ROOT/circuits/lacoil_det.spice
 .include $ROOT/circuits/lacoil_cmp.spice
 .include $ROOT/circuits/lacoil_sq.spice
+.include $ROOT/circuits/lacoil_clamp.spice
 .include $ROOT/circuits/lacoil_analog.spice
 .include $ROOT/circuits/lacoil_seq_cosim.spice
 
