@@ -98,10 +98,10 @@ XCG OB VDDA sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF
 XMOA OA ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up only
 XMOB OB ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up only, turns XMP off
 
-* reference filters, 320 kHz
+* reference filters, 490 kHz and 320 kHz
 * Filter the replica's output and the bleed's gate, because their noise at the tank frequency reaches TREF and sets the phase noise.
 XRTF TR TRF VSS sky130_fd_pr__res_high_po w=0.35 l=27 $ 25 kOhm
-XMTF VSS TRF VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=20 nf=12 ad=17.4 as=17.4 pd=128 ps=128 $ 20 pF, inverted at TREF's level
+XMTF VSS TRF VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=20 nf=8 ad=11.6 as=11.6 pd=85.3 ps=85.3 $ 13 pF, inverted at TREF's level
 XRBF VBN VBNF VSS sky130_fd_pr__res_high_po w=0.35 l=54 $ 50 kOhm
 XMBF VSS VBNF VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20 nf=6 ad=8.7 as=8.7 pd=64 ps=64 $ 10 pF
 

@@ -97,3 +97,10 @@ clamp's size. Until TREF rises, TANK rests at VSS, so VDDA - TANK is the supply 
 channel charge of TREF's discharge switch pulls TREF and TANK 33 uV below VSS, and the bench's noise source
 moves them by microvolts either way. The stress window now opens once TREF passes 50 mV. tank_min_v is still
 taken from the enable edge, so an excursion there is printed.
+
+## TREF start-up at ff, 125 C with high resistors
+At the crossing of the fast corner, 125 C and 2.0 V with the resistors and capacitors at their high end, TREF
+took 10.05 us to come within 10 mV, against the 10 us limit. TREF follows the replica node TR, which settles
+through the replica's own resistance and the 25 kOhm filter into 20 pF. The filter capacitor is now 13 pF,
+which gives 7.0 us at the worst crossing and 5.9 to 7.4 us at the signed-off corners. The phase-noise
+estimate at tt, Q 20 did not move (-133.21 dBc/Hz, TREF's share -15.4 dB).
