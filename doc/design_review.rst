@@ -119,3 +119,54 @@ Second review
        settle, and TREF's own movement during START delays VTH further (24 to 43 us), so the bench is
        slower than the limit and the search still ends inside the amplitude window.
      - wake prints vth_settle_us; wakeup and amplitude rows.
+
+Review of revision 2
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - A clamp referenced to TREF needs a bias node above VDDA at ss_cold, so its onset falls into the
+       regulated swing.
+     - blocks rows
+     - Built. The clamp's bias nodes lie inside the rails: its gate comes from a replica diode on
+       V_ON = I_CL R_ON above VSS, and there is no upper clamp.
+     - clamp_gate_stress and clamp_pwell_forward on the start bench at every corner and at the crossings;
+       amplitude at Q 10 and 40.
+   * - T2
+     - A TREF-referenced trough clamp cannot meet both the regulated window and the stress limit over the
+       resistor's spread, and the p-well still rises above a deep n-well on TREF.
+     - blocks rows
+     - Built. The clamp is referenced to VSS (onset 0.28 to 0.32 V over the corners) and the deep n-well is on
+       VDDA. The wake-up's stress window opens once TREF leaves VSS, since the power-down rest puts VDDA itself
+       across the core (printed as rest_stress_v).
+     - start_gate_stress and start_pwell_forward on wake at Q 10 and 40; the start bench; the wake bench
+       prints clamp_ua at the regulated state.
+   * - T3
+     - A PMOS upper clamp with its n-well on TANK forward-biases on every negative half cycle.
+     - degrades
+     - No PMOS clamp is built. The trough clamp alone bounds the crest (tank_max_v 1.79 to 2.58 V on the start
+       bench).
+     - start bench prints tank_max_v; amplitude rows at Q 40.
+   * - T4
+     - Exponent groups alone may not fit the loop-gain window, and the width doubles within one code at an
+       exponent boundary.
+     - blocks a row
+     - Open. Two recorded attempts (design failure notes, "Regulated loop gain with finger groups") either
+       missed the window or met it with an amplitude step at the boundary that leaves the 0.40 to 0.60 V window
+       near Q 13. The fixed core device stays; the half-width groups are the third attempt.
+     - regulated_loop_gain at Q 10, 20 and 40, every corner, listed as pending.
+   * - T5
+     - The CI budget counted push at 4 minutes while it ran the whole search, and left out builds and layout.
+     - degrades
+     - push holds a fixed code (29, the tt, Q 20 regulated code) with the tank kicked near its amplitude; the
+       mismatch row runs on the search bench; the wake-up decks stop 6 us after READY; rewake's power-down falls
+       inside the first search.
+     - CI wall and CPU time and each deck's minutes in the README.

@@ -104,3 +104,23 @@ took 10.05 us to come within 10 mV, against the 10 us limit. TREF follows the re
 through the replica's own resistance and the 25 kOhm filter into 20 pF. The filter capacitor is now 13 pF,
 which gives 7.0 us at the worst crossing and 5.9 to 7.4 us at the signed-off corners. The phase-noise
 estimate at tt, Q 20 did not move (-133.21 dBc/Hz, TREF's share -15.4 dB).
+
+## Regulated loop gain with finger groups
+One fixed 24 um core device regulates at loop gains from 1.25 (ff_hot, Q 10) to 3.19 (ss_cold, Q 40), against
+the project's window of 1.3 to 2.0. Two attempts split the device into finger groups that the exponent enables,
+with drain switches of pfet_01v8 to VDDA and the group decoder in lacoil_dac. Both were simulated with the pnoise
+bench at Q 10, 20 and 40 at the three corners (schematic).
+
+| Attempt | Groups | Loop gain, tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 1 | 1/8, 1/8, 1/4, 1/2 of 24 um | 1.46, 1.79, 1.85 | 1.63, 1.94, 2.05 | 1.24, 1.49, 1.57 |
+| 2 | 1.5, 3, 4.5 and 24 um, so 1.5, 4.5, 9 or 33 um are on | 1.56, 1.59, 1.64 | 1.73, 1.68, 1.75 | 1.36, 1.40, 1.45 |
+
+The corners spread the loop gain by about 1.31 at each Q, and the 1/(1 + r^2) term puts Q 10 about 1.26 below
+Q 40, so attempt 1 missed at both ends. Attempt 2 runs the low exponents denser and meets the window, but the
+width step at each exponent boundary moves gm far more than the 3.2 % current step. At tt the amplitude goes from
+0.436 V at code 47 to 0.648 V at code 48 at Q 13, so the search settles above the 0.60 V limit between the Q
+values that the amplitude rows test. Attempt 1 has the same kind of step (+65 % across the boundary at tt, Q 10).
+Neither was adopted, because the amplitude window over the whole Q range matters more than the loop gain's
+window. The fixed device stays, and the row stays open. The third attempt is the half-width groups switched by
+the top mantissa bit, which cut the density step at a boundary to about 1.2:1.
