@@ -10,22 +10,30 @@ The core is a common-drain nfet_01v8_lvt in its own p-well tied to its source, w
 (C1 250.9 pF, C2 376.4 pF) sized from the exact negative conductance G = gm k(1-k)/(1+r^2). It runs as a
 weakly nonlinear large-signal LC amplifier, fed by 31 source-switched cascoded unit cells of 5 uA (16 always
 on, groups of 8, 4, 2 and 1) whose bias an exponent replica scales by 1, 2, 4 or 8.
+The core's p-well sits in a deep n-well on VDDA. A trough clamp, an NMOS from TREF into TANK whose onset a
+replica holds near 0.3 V above VSS, keeps the core's gate oxide within 2.0 V while START drives the tank at full
+scale.
 
 ## Block diagram
 
 ```
  IREF (10 uA sink) --> lacoil_bias: cascode PMOS mirror, EN level shifter, TREF replica and buffer, C_T 2 nF
-                          |  IB_DAC, IB_DET, IB_SQ, ENA, ENA_B        |
+                          |  IB_DAC, IB_DET, IB_SQ, IB_CL, ENA, ENA_B  |
  sensor L || C || Rp:  TANK -------------------------------------- TREF
                           |                                          |
  lacoil_core:  core device (gate TANK, drain VDDA, source and p-well SRC), C1 TANK-SRC, C2 SRC-TREF,
                31 tail unit cells on SRC switched by CODE[3:0]
  lacoil_dac:   exponent replica (x1 x2 x4 x8) selected by CODE[5:4], cascode bias, filtered and bypassed lines
+ lacoil_clamp: NMOS from TREF into TANK, gate from a replica diode on V_ON = I_CL R_ON, off in power-down
  lacoil_det:   TANK --> peak follower --> PK        VTH --> threshold follower (1/9 width) --> TH
  lacoil_cmp:   StrongARM on CLK, PK against TH, SR latch held low in power-down --> CMP
  lacoil_sq:    SRC --> C_sq --> resistive-feedback inverter --> buffer --> SQ --> dfrbp (divide by 2) --> FOUT
  lacoil_seq:   SystemVerilog sequencer, cosimulated with d_cosim: CLK, EN, CMP --> CODE[5:0], DRST, READY, NOOSC
 ```
+
+circuits/lacoil_analog.spice wires every analog block into one level with the code lines, DRST and CMP as
+ports. circuits/lacoil.spice adds the sequencer and the counter flop to it. The benches that set the code
+themselves (push, search) drive the analog level directly.
 
 ## Pins
 
@@ -45,8 +53,10 @@ on, groups of 8, 4, 2 and 1) whose bias an exponent replica scales by 1, 2, 4 or
 | CODE[5:0] | out | VDDD | regulated code, exponent CODE[5:4], mantissa CODE[3:0] |
 | FOUT | out | VDDD | counter flop output, half the tank frequency |
 
-During START the tank swings well beyond the regulated range (TANK from -1.2 to 3.4 V at Q 40 in the
-schematic runs below). This is an open item; see the design review's finding S1.
+During START the tank swings beyond its regulated range. The trough clamp holds TANK's trough near 0.05 V
+and above, and the crest reaches 2.6 V at most (start bench, Q 40, schematic, at the signed-off corners and the
+crossings). Before TREF rises, TANK rests at VSS, so the supply itself stands across the core's gate and drain,
+as in power-down.
 
 ## Results
 
@@ -103,10 +113,19 @@ in signoff/pending.
 | `make test` | runs the Python tests, then `signoff run` on each configuration in signoff/ |
 
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test` and prints signoff/pending.
-Run C took 107 minutes on 8 cores (615 CPU minutes), 18 of them in the planted fault. The longest deck on one core is rewake (310 us of transient,
-about 36 minutes, at the end of the run), and wake (165 us) takes about 15 minutes. Both
-are far over the aims of 5 minutes for wake and 30 minutes for CI. The flop's charge tolerance (see
-doc/failures.md) costs half of the deck time.
+`make crossings` runs the blocks' shortest benches at the crossings outside CI (doc/crossings.md).
+
+The CI run of commit 3c82bdc in a fresh clone with an empty HOME ended SIGNOFF OPEN with every failure on
+the pending list. It took 53 minutes on 8 cores and 298 CPU minutes, against the aims of 30 minutes and 200
+CPU minutes, so CI is still over its budget and would pass 120 minutes on 2 cores. The dac bench is the
+largest share: its mismatch samples and the planted fault's rerun take 1 to 5 minutes a run at ss_cold and
+ff_hot, where each code step falls back to gmin stepping. Wall minutes a run under CI's load were about 13 to
+14 for each wake deck, 17 for rewake, 1.4 to 2.0 for push, 1.6 to 2.1 for pnoise, 0.9 to 1.3 for search and
+0.3 for start. The wake and rewake figures at tt, Q 20 did not move against the earlier decks (wake_us
+119.5 us, amp_v 0.451 V, f 3.3579 MHz, count ratio 1). The pushing_stretch row is printed as not measured,
+because the push deck sets VDDA to 1.6 and 2.0 V itself and never uses the corner's supply.
+
+The results table above comes from the earlier run C and does not yet show this run's figures.
 
 ## Layout of the repository
 
