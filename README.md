@@ -53,9 +53,9 @@ themselves (push, search) drive the analog level directly.
 | CODE[5:0] | out | VDDD | regulated code, exponent CODE[5:4], mantissa CODE[3:0] |
 | FOUT | out | VDDD | counter flop output, half the tank frequency |
 
-During START the tank swings beyond its regulated range. The trough clamp holds TANK's trough near 0.05 V
-and above, and the crest reaches 2.6 V at most (start bench, Q 40, schematic, at the signed-off corners and the
-crossings). Before TREF rises, TANK rests at VSS, so the supply itself stands across the core's gate and drain,
+During START the tank swings beyond its regulated range. The trough clamp holds TANK's trough at 0.058 V or
+more at the signed-off corners, and the crest reaches 2.61 V at most (start bench, Q 40, schematic, at the
+signed-off corners and the crossings). Before TREF rises, TANK rests at VSS, so the supply itself stands across the core's gate and drain,
 as in power-down.
 
 ## Results
@@ -121,8 +121,11 @@ CPU minutes, so CI is still over its budget and would pass 120 minutes on 2 core
 largest share: its mismatch samples and the planted fault's rerun take 1 to 5 minutes a run at ss_cold and
 ff_hot, where each code step falls back to gmin stepping. Wall minutes a run under CI's load were about 13 to
 14 for each wake deck, 17 for rewake, 1.4 to 2.0 for push, 1.6 to 2.1 for pnoise, 0.9 to 1.3 for search and
-0.3 for start. The wake and rewake figures at tt, Q 20 did not move against the earlier decks (wake_us
-119.5 us, amp_v 0.451 V, f 3.3579 MHz, count ratio 1). The pushing_stretch row is printed as not measured,
+0.3 for start. These are wall minutes with 8 runs sharing 8 cores, taken from the run folders' file times;
+minutes on one core alone were not measured for every deck. In a run of its own at tt, Q 20 (schematic, not
+the CI run) the shortened wake deck gave the same figures as the earlier deck (wake_us 119.5 us both, amp_v
+0.45097 and 0.45089 V, f 3.35785 and 3.35786 MHz over the same window, count ratio 1), and the shortened
+rewake deck gave wake_us 122.5 us and amp_v 0.468 V, as in run C. The pushing_stretch row is printed as not measured,
 because the push deck sets VDDA to 1.6 and 2.0 V itself and never uses the corner's supply.
 
 The results table above comes from the earlier run C and does not yet show this run's figures.
@@ -136,5 +139,6 @@ The results table above comes from the earlier run C and does not yet show this 
 | benches/ | ngspice decks, their post scripts and the phase-noise command bench |
 | lacoil/ | Python measurement code: phase noise, noise tables, waveforms, wake-up figures |
 | signoff/ | lacoil.toml, the locked lacoil.limits.toml, pending |
+| crossings/ | the crossings' configuration, run by `make crossings` outside CI |
 | tests/ | pytest, tests/cases/, tests/faults/ |
 | doc/ | design review table and design failure notes |
