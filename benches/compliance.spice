@@ -1,0 +1,28 @@
+lacoil tail compliance at full scale
+.include $ROOT/circuits/lacoil_core.spice
+.include $ROOT/circuits/lacoil_dac.spice
+.include $ROOT/circuits/lacoil_bias.spice
+.include $ROOT/benches/tail.spice
+
+* Code 63
+Vm0 m0 0 {vddd}
+Vm1 m1 0 {vddd}
+Vm2 m2 0 {vddd}
+Vm3 m3 0 {vddd}
+Ve0 e0 0 {vddd}
+Ve1 e1 0 {vddd}
+
+* Step gmin in two fixed stages where a point fails
+* Newton from the previous point fails at every point of this sweep, and the default dynamic stepping takes
+* three to five times as long for the same compliance. The DAC bench keeps the default, since under mismatch this
+* ladder can fail and leave the point to ngspice's transient fallback, which gave wrong tail currents there.
+.options gminsteps=2
+
+.control
+* Find SRC where the tail falls 1 % below its value at 0.45 V
+dc vsrc 0 0.6 0.002
+let full = -i(vsrc)
+let drop = full/full[225]
+meas dc compliance_v when drop=0.99 cross=1
+.endc
+.end
