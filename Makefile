@@ -5,12 +5,30 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/seq.mk
 
-.PHONY: all sim test pytest signoff crossings clean
+.PHONY: all sim test pytest signoff crossings layout layout-plot clean
 
-all: seq
+all: seq layout
+
+# Draw the core cell with the klayout module of $(PYTHON_EXE)
+CORE_GDS := build/layout/lacoil_core.gds
+CORE_EXTRACTED := build/layout/lacoil_core.spice
+layout: $(CORE_GDS) $(CORE_EXTRACTED)
+
+$(CORE_GDS): layout/core.py
+	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE must name a Python that has the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) layout/core.py $@
+
+# Extract the drawn core in Magic, capacitance only, with parallel fingers merged
+$(CORE_EXTRACTED): $(CORE_GDS) layout/extract.py circuits/lacoil_core.spice
+	$(PYTHON) layout/extract.py $(CORE_GDS) $@
+
+# Render the drawn core cell for the documentation
+layout-plot: $(CORE_GDS)
+	@test -n "$(PYTHON_EXE)" || { echo "layout-plot: PYTHON_EXE must name a Python that has the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) layout/plot.py $(CORE_GDS) doc/core_layout.png
 
 # Run one wake-up at the typical corner, Q 20, without mismatch samples
-sim: seq
+sim: seq layout
 	signoff sim signoff/lacoil.toml wake --corner tt --at q=20 --samples 0
 
 test: pytest signoff
@@ -23,7 +41,7 @@ crossings: seq
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: seq
+signoff: seq layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:

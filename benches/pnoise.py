@@ -2,8 +2,8 @@
 
 import math
 import os
-import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -17,11 +17,8 @@ OFFSET_HZ = 10e3
 STOP_S = 40e-6
 WINDOW_S = 4e-6
 
-# Tank-referred sources, by device name in the noise output
-SOURCES = {
-    "drain": ["m.xcore.xmcore.*"],
-    "gate_resistance": ["r.xcore.xrg.*"],
-    "tail": ["m.xcore.xu*"],
+# Tank-referred sources outside the core, by device name in the noise output
+OUTSIDE_SOURCES = {
     "bias_line": ["*.xdac.*", "m.xmref_*", "m.xmload_*", "*.xbias.xcore.xshift.*"]
     + [f"*.xbias.xcore.{name}.*" for name in ("xmd1", "xmd2", "xrc", "xmpg", "xmpc", "xma1", "xma2", "xmq1", "xmq2",
                                               "xme1", "xme2", "xmv1", "xmv2", "xmva", "xmvb", "xmvs", "xmvser",
@@ -34,8 +31,84 @@ SOURCES = {
     "clamp": ["*.xclamp.*"],
 }
 
-# The gate leaves TANK through its poly resistance; the noise deck breaks it there
-GATE_LINE = re.compile(r"^(XRg\s+)TANK(\s+GATE\s)", re.IGNORECASE | re.MULTILINE)
+# Subcircuits of the core that hold no noise source
+NOISELESS = ("lacoil_core_mim23", "sky130_fd_pr__cap_mim_m3_1")
+
+
+@dataclass
+class Element:
+    index: int
+    name: str
+    nets: list
+    model: str
+
+
+def core_elements(text):
+    """The elements of the lacoil_core subcircuit, schematic or extracted, each from its first line."""
+    elements, inside = [], False
+    for index, line in enumerate(text.splitlines()):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "lacoil_core"
+        elif head == ".ends":
+            if inside:
+                return elements
+        elif inside and head.startswith("+"):
+            if not elements:
+                raise RuntimeError(f"line {index + 1} continues no element of lacoil_core")
+            elements[-1].nets += [word for word in [head[1:], *words[1:]] if word and "=" not in word]
+        elif inside:
+            elements.append(Element(index, words[0], [word for word in words[1:] if "=" not in word], ""))
+    raise RuntimeError("the netlist holds no complete lacoil_core subcircuit")
+
+
+def core_sources(text):
+    """Sort the core's devices by their connections into drain, gate_resistance and tail patterns."""
+    elements = core_elements(text)
+    for element in elements:
+        if element.name[0].lower() == "x":
+            element.model = element.nets.pop().lower()
+        else:
+            element.nets, element.model = element.nets[:2], element.name[0].lower()
+
+    # Find the gate resistor, which alone joins TANK to the gate
+    resistors = [one for one in elements if one.model.startswith("sky130_fd_pr__res")
+                 and "tank" in (net.lower() for net in one.nets)]
+    if len(resistors) != 1:
+        raise RuntimeError(f"found {len(resistors)} resistors on TANK in lacoil_core, expected one")
+    gate = next(net.lower() for net in resistors[0].nets if net.lower() != "tank")
+
+    # Give every other device to the drain or the tail, and fail on any that fits neither
+    sources = {"drain": [], "gate_resistance": [f"?.xcore.{resistors[0].name.lower()}.*"], "tail": []}
+    for element in elements:
+        nets = [net.lower() for net in element.nets]
+        pattern = f"?.xcore.{element.name.lower()}.*"
+        if element is resistors[0] or element.model in ("c", *NOISELESS):
+            continue
+        if element.model == "lacoil_core_unit":
+            sources["tail"].append(pattern)
+        elif element.model.startswith("sky130_fd_pr__nfet") and len(nets) == 4 and nets[1] == gate:
+            sources["drain"].append(pattern)
+        elif element.model.startswith("sky130_fd_pr__nfet") and len(nets) == 4 and nets[3] == "vss":
+            sources["tail"].append(pattern)
+        else:
+            raise RuntimeError(f"{element.name} ({element.model}) of lacoil_core belongs to no noise source")
+    return sources, resistors[0]
+
+
+def open_gate(text, resistor):
+    """Break the loop at the gate: TANK reaches the gate resistor only at DC, and its far end is grounded at AC."""
+    lines = text.splitlines()
+    words = lines[resistor.index].split()
+    ends = [i for i, word in enumerate(words[1:3], 1) if word.lower() == "tank"]
+    if words[0] != resistor.name or len(ends) != 1:
+        raise RuntimeError(f"the gate resistor's line does not start with {resistor.name} and one TANK end")
+    words[ends[0]] = "GATE_AC"
+    lines[resistor.index] = "Lopen TANK GATE_AC 1G\nCopen GATE_AC VSS 1\n" + " ".join(words)
+    return "\n".join(lines) + "\n"
 
 
 def circuit(header, netlist, q, code):
@@ -119,16 +192,16 @@ class Core:
     def noise(self, code, frequency):
         """Tank-referred noise currents with the loop opened at the gate."""
         text = Path(self.netlist).read_text()
-        opened, count = GATE_LINE.subn(r"Lopen TANK GATE_AC 1G\nCopen GATE_AC VSS 1\n\1GATE_AC\2", text)
-        if count != 1:
-            raise RuntimeError(f"found {count} gate resistor lines in lacoil_core, expected one")
-        (self.folder / "cells_open.spice").write_text(opened)
+        core, resistor = core_sources(text)
+        print(f"core noise sources: {len(core['drain'])} drain, {len(core['tail'])} tail, "
+              f"{len(core['gate_resistance'])} gate resistance", flush=True)
+        (self.folder / "cells_open.spice").write_text(open_gate(text, resistor))
         deck = circuit(self.header, self.folder / "cells_open.spice", self.q, code) + self.tank + (
             ".options klu=0\nIin tref tank dc 0 ac 1\n"
             f".control\nnoise v(tank,tref) iin lin 1 {frequency} {frequency} 1\n"
             "setplot noise1\nprint all\n.endc\n.end\n")
         table = noise_table.parse(spice.run(deck, self.folder, "noise"))
-        return noise_table.group(table, SOURCES)
+        return noise_table.group(table, {**core, **OUTSIDE_SOURCES})
 
 
 def main():

@@ -6,8 +6,6 @@
 set wr_singlescale
 set wr_vecnames
 save v(tank) v(tref) v(vth) v(en) v(vdda) v(vddd) v(fout) v(ready) v(noosc) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdda) v(xlacoil.xanalog.src)
-save @m.xlacoil.xanalog.xcore.xu16_0.xmcas.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xlacoil.xanalog.xcore.xu16_0.xmcas.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xlacoil.xanalog.xcore.xu16_0.xmcs.msky130_fd_pr__nfet_01v8[vds] @m.xlacoil.xanalog.xcore.xu16_0.xmcs.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xlacoil.xanalog.xclamp.xmcn.msky130_fd_pr__nfet_01v8[id]
 
 * Run to READY, then on for the final window
@@ -22,10 +20,8 @@ if ready_time < tstop - 1u
 end
 
 * Write the records for the post script
-let cas_vds = @m.xlacoil.xanalog.xcore.xu16_0.xmcas.msky130_fd_pr__nfet_01v8_lvt[vds]
-let cas_vdsat = @m.xlacoil.xanalog.xcore.xu16_0.xmcas.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let cs_vds = @m.xlacoil.xanalog.xcore.xu16_0.xmcs.msky130_fd_pr__nfet_01v8[vds]
-let cs_vdsat = @m.xlacoil.xanalog.xcore.xu16_0.xmcs.msky130_fd_pr__nfet_01v8[vdsat]
+* Nothing inside the core is probed, because the extracted core's devices are renumbered and its inner nets
+* lose the schematic's names.
 let clamp_id = @m.xlacoil.xanalog.xclamp.xmcn.msky130_fd_pr__nfet_01v8[id]
-wrdata wake.dat v(tank) v(tref) v(vth) v(en) v(vdda) v(vddd) v(fout) v(ready) v(noosc) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdda) v(xlacoil.xanalog.src) cas_vds cas_vdsat cs_vds cs_vdsat clamp_id
+wrdata wake.dat v(tank) v(tref) v(vth) v(en) v(vdda) v(vddd) v(fout) v(ready) v(noosc) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdda) v(xlacoil.xanalog.src) clamp_id
 .endc

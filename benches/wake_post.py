@@ -41,8 +41,8 @@ def main():
     noosc = int(columns["v(noosc)"][-1] > logic)
     ripple = 1e3 * wake.half_swing(t, tref, end - WINDOW, end)
     late = t > end - WINDOW
-    margin = min(float((columns[f"{device}_vds"] - columns[f"{device}_vdsat"])[late].min())
-                 for device in ("cas", "cs"))
+    # Take SRC's trough, which the compliance bench's compliance_v is to be read against
+    source_min = float(src[late].min())
     after = t > enable
 
     # Open the stress window once TREF leaves VSS
@@ -68,7 +68,7 @@ def main():
         "code": code,
         "noosc": noosc,
         "tref_ripple_mv": ripple,
-        "tail_margin_v": margin,
+        "src_min_v": source_min,
         "tank_max_v": float(tank[after].max()),
         "tank_min_v": float(tank[after].min()),
         "gate_stress_v": float(max(gate_drain, gate_source)),

@@ -32,7 +32,6 @@ XC22 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XMsw s SW VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 30 mV at 40 uA from a 1.6 V gate, far below the source's 0.13 V V_dsat
 XMcs m VB_CS s VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=37.16 ps=46.45 $ long and wide for matching: V_dsat 0.13 V at 40 uA (E=3), about 0.7 mV sigma V_T
 XMcas OUT VB_CAS m VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.58 ps=27.87 $ low V_T keeps VB_CAS and the compliance low, V_dsat 0.10 V at 40 uA
-Cw_m m VSS 5f $ wire estimate
 .ends lacoil_core_unit
 
 .subckt lacoil_core TANK SRC TREF VB_CS VB_CAS M0 M1 M2 M3 VDDA VSS
@@ -93,7 +92,7 @@ XU2_0 SRC VB_CS VB_CAS M1 VSS lacoil_core_unit
 XU2_1 SRC VB_CS VB_CAS M1 VSS lacoil_core_unit
 XU1_0 SRC VB_CS VB_CAS M0 VSS lacoil_core_unit
 
-* Dummy ring, 9 cells off, completes a 5 x 8 array
+* Dummies, 9 cells off, complete a 4 x 10 array in its end columns and centre
 XUD_0 VSS VSS VSS VSS VSS lacoil_core_unit
 XUD_1 VSS VSS VSS VSS VSS lacoil_core_unit
 XUD_2 VSS VSS VSS VSS VSS lacoil_core_unit
@@ -103,10 +102,4 @@ XUD_5 VSS VSS VSS VSS VSS lacoil_core_unit
 XUD_6 VSS VSS VSS VSS VSS lacoil_core_unit
 XUD_7 VSS VSS VSS VSS VSS lacoil_core_unit
 XUD_8 VSS VSS VSS VSS VSS lacoil_core_unit
-
-* Wire estimates
-Cw_tank TANK VSS 0.3p
-Cw_src SRC VSS 0.5p
-Cw_vbcs VB_CS VSS 0.2p
-Cw_vbcas VB_CAS VSS 0.2p
 .ends lacoil_core

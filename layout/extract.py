@@ -1,0 +1,92 @@
+"""Core cell extraction"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CELL = "lacoil_core"
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "circuits" / f"{CELL}.spice"
+
+# Magic extracts capacitance only and merges parallel fingers of equal size into one device with m.
+# Each finger would otherwise be a device of its own, 568 in the core against 121 in the schematic, and
+# every bench that holds the core would run about three times longer.
+SCRIPT = """crashbackups stop
+drc off
+gds read {gds}
+load {cell}
+select top cell
+expand
+port makeall
+extract do local
+extract no resistance
+extract do aliases
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice merge conservative
+ext2spice -o {raw}
+puts "EXTRACTION FINISHED"
+quit -noprompt
+"""
+
+
+def schematic_ports():
+    """The port order of the schematic's subcircuit."""
+    for line in SCHEMATIC.read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == CELL:
+            return words[2:]
+    raise RuntimeError(f"{SCHEMATIC} has no .subckt {CELL}")
+
+
+def tidy(text, ports):
+    """Give the subcircuit the schematic's port order, plain net names and a lower-case multiplier."""
+    lines, found = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if words[1] != CELL or sorted(words[2:]) != sorted(ports):
+                raise RuntimeError(f"extracted ports {words[2:]} differ from the schematic's {ports}")
+            line = " ".join([".subckt", CELL, *ports])
+            found += 1
+        else:
+            line = re.sub(r"#", "_", line)
+            line = re.sub(r"\bM=", "m=", line)
+        lines.append(line)
+    if found != 1:
+        raise RuntimeError(f"found {found} subcircuits in Magic's netlist, expected one")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    gds, output = Path(sys.argv[1]).resolve(), Path(sys.argv[2]).resolve()
+    folder = output.parent / "extract"
+    folder.mkdir(parents=True, exist_ok=True)
+    raw = folder / f"{CELL}.magic.spice"
+    raw.unlink(missing_ok=True)
+    (folder / "extract.tcl").write_text(SCRIPT.format(gds=gds, cell=CELL, raw=raw))
+
+    # Run Magic with the kit's setup
+    print(f"extracting {CELL} from {gds}")
+    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"],
+                            cwd=folder, capture_output=True, text=True)
+    (folder / "extract.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "EXTRACTION FINISHED" not in result.stdout or not raw.exists():
+        raise SystemExit(f"extract: Magic failed, see {folder / 'extract.log'}")
+
+    # Write the netlist
+    text = tidy(raw.read_text(), schematic_ports())
+    output.write_text(text)
+    devices = sum(1 for line in text.splitlines() if line.startswith("X"))
+    capacitors = sum(1 for line in text.splitlines() if line.startswith("C"))
+    print(f"wrote {output}: {devices} devices, {capacitors} parasitic capacitors")
+
+
+if __name__ == "__main__":
+    main()
