@@ -27,7 +27,7 @@ First review
      - At 1.6 V, ss, -40 C the tail has no headroom at the SRC trough once body effect raises V_GS.
      - blocks rows
      - The core device sits in its own p-well tied to SRC; TREF follows the core's V_GS through a replica.
-     - wake prints tail_margin_v; dac prints compliance_v.
+     - wake prints src_min_v, the lowest SRC; compliance prints compliance_v (row tail_compliance).
    * - R3
      - NMOS pass switches driven from VDDD leave the switched groups in triode.
      - blocks rows

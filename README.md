@@ -60,29 +60,31 @@ as in power-down.
 
 ## Results
 
-Every figure below is from the schematic (kind models; no block is drawn yet) and comes from run C, the CI
-run (`.ci/run`, whole `signoff run signoff/lacoil.toml`) of commit b913e9e in a fresh clone. Ranges give the
-lowest and highest value over the corners, Q values, temperatures or samples that the row asks for.
+Every figure below comes from run D, the CI run (`.ci/run`, `signoff run` on both configurations) of this work
+in a fresh clone with an empty HOME. In every bench that holds the core, the core is the extracted
+layout (Magic, capacitance only) and the other blocks are schematics, so signoff prints these rows as "met on
+the schematic". Ranges give the lowest and highest value over the corners, Q values, temperatures or samples
+that the row asks for.
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| wakeup | 119.5 us (116.5 to 119.5) | at most 150 us | ff_hot, Q 10 | schematic | C |
-| amplitude | 0.446 V (0.446 to 0.462) | 0.40 to 0.60 V | ff_hot, Q 10 | schematic | C |
-| amplitude_mismatch | 0.439 V (0.439 to 0.456), 5 samples | 0.40 to 0.60 V | tt, Q 20 | schematic | C |
-| phase_noise (estimate) | -132.0 dBc/Hz (-134.5 to -132.0) | at most -125 | ff_hot | schematic | C |
-| phase_noise_stretch (estimate) | -132.0 dBc/Hz | at most -130 | ff_hot | schematic | C |
-| pushing | 26.3 ppm (3.8 to 26.3) | at most 500 ppm | ff_hot, -40 C | schematic | C |
-| pushing_stretch | 26.3 ppm | at most 100 ppm | ff_hot, -40 C | schematic | C |
-| powerdown_current | 0.167 uA | at most 5 uA | ff_hot | schematic | C |
-| active_current | 0.418 mA | at most 1.0 mA | tt, Q 20 | schematic | C |
+| wakeup | 119.5 us (116.5 to 119.5) | at most 150 us | ff_hot, Q 10 | extracted core | D |
+| amplitude | 0.440 V (0.440 to 0.457) | 0.40 to 0.60 V | ff_hot, Q 40 | extracted core | D |
+| amplitude_mismatch | 0.442 V (0.442 to 0.463), 5 samples | 0.40 to 0.60 V | tt, Q 20 | extracted core | D |
+| phase_noise (estimate) | -132.1 dBc/Hz (-134.6 to -132.1) | at most -125 | ff_hot | extracted core | D |
+| phase_noise_stretch (estimate) | -132.1 dBc/Hz | at most -130 | ff_hot | extracted core | D |
+| pushing | 11.0 ppm (0.8 to 11.0) | at most 500 ppm | ff_hot, 125 C | extracted core | D |
+| pushing_stretch | not measured, see below | at most 100 ppm | | | D |
+| powerdown_current | 0.171 uA | at most 5 uA | ff_hot | extracted core | D |
+| active_current | 0.435 mA | at most 1.0 mA | tt, Q 20 | extracted core | D |
 | model_fit | not built | at most 10 % | | | |
-| function_typical | 1.000 | 0.999 to 1.001 | tt, Q 20 | schematic | C |
-| function | 1.000 at every corner | 0.999 to 1.001 | | schematic | C |
-| dac_monotonic | 2.56 % (2.56 to 3.27), 10 samples | at least 0 | ss_cold | schematic | C |
-| squarer_stability | 56.0 deg (56.0 to 65.2) | at least 45 deg | tt | schematic | C |
-| squarer_startup | 2.86 us (1.94 to 2.86) | at most 10 us | ss_cold | schematic | C |
-| tref_stability | 79.6 deg (79.6 to 84.1) | at least 45 deg | tt | schematic | C |
-| tref_startup | 9.11 us (8.39 to 9.11) | at most 10 us | ss_cold | schematic | C |
+| function_typical | 1.000 | 0.999 to 1.001 | tt, Q 20 | extracted core | D |
+| function | 1.0667 at ff_hot, Q 40, 1.000 elsewhere; missed | 0.999 to 1.001 | ff_hot, Q 40 | extracted core | D |
+| dac_monotonic | 2.34 % (2.34 to 3.34), 10 samples | at least 0 | tt | schematic | D |
+| squarer_stability | 56.0 deg (56.0 to 65.2) | at least 45 deg | tt | schematic | D |
+| squarer_startup | 2.86 us (1.94 to 2.86) | at most 10 us | ss_cold | schematic | D |
+| tref_stability | 79.6 deg (79.6 to 84.1) | at least 45 deg | tt | schematic | D |
+| tref_startup | 7.44 us (5.89 to 7.44) | at most 10 us | ss_cold | schematic | D |
 | logic_bench, logic_reset | not built | 0 | | | |
 | flow_violations, flow_setup_slack, flow_hold_slack | not built | 0, 0 ns, 0 ns | | | |
 
@@ -90,15 +92,58 @@ Rows of the project's own:
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| det_trip | 0.440 V (0.440 to 0.452) | 0.43 to 0.51 V | ff_hot | schematic | C |
-| regulated_loop_gain | 1.25 to 3.19 (tt: 1.48, 2.14, 2.69 at Q 10, 20, 40) | 1.3 to 2.0 | ss_cold, Q 40 | schematic | C |
-| start_gate_stress | 3.24 V (1.60 to 3.24) | at most 2.0 V | ff_hot, Q 40 | schematic | C |
-| start_pwell_forward | 0.89 V (0.04 to 0.89) | at most 0.3 V | ff_hot, Q 40 | schematic | C |
-| rewake_wakeup, rewake_amplitude | 122.5 us, 0.468 V | at most 150 us; 0.40 to 0.60 V | tt, Q 20 | schematic | C |
+| det_trip | 0.440 V (0.440 to 0.452) | 0.43 to 0.51 V | ff_hot | schematic | D |
+| tail_compliance | 0.302 V (0.214 to 0.302) | at most 0.35 V | ff_hot | extracted core | D |
+| regulated_loop_gain | 1.26 to 3.14; missed | 1.3 to 2.0 | ss_cold, Q 40 | extracted core | D |
+| start_gate_stress | 1.950 V (1.549 to 1.950) | at most 2.0 V | ff_hot, Q 40 | extracted core | D |
+| start_pwell_forward | -0.203 V (-1.002 to -0.203) | at most 0.3 V | ss_cold, Q 40 | extracted core | D |
+| clamp_gate_stress | 1.950 V (1.549 to 1.950) | at most 2.0 V | ff_hot, Q 40 | extracted core | D |
+| clamp_pwell_forward | -0.192 V (-1.050 to -0.192) | at most 0.3 V | ss_cold, Q 40 | extracted core | D |
+| rewake_wakeup, rewake_amplitude | 119.5 us, 0.449 V | at most 150 us; 0.40 to 0.60 V | tt, Q 20 | extracted core | D |
 
-Rows not met and parts not built yet are listed in signoff/pending, which CI prints. The phase noise is an
-estimate from .noise with the loop opened at the gate, the core device's drain noise scaled to its
-large-signal gm (divided by the regulated loop gain). Flicker upconversion is not counted.
+The drawn core's own configuration (signoff/lacoil_core.toml) passed DRC, LVS and extraction in run D, and
+its fault is caught by lvs. Its phase-noise row stands open for the tool reason given under "Drawn core".
+
+Rows not met and parts not built yet are listed in signoff/pending, which CI prints. function misses at
+ff_hot, Q 40 with the extracted core: one FOUT period in the final window lasted one tank cycle (design failure
+notes, "Counter slip at ff_hot, Q 40 with the extracted core"). regulated_loop_gain misses after three recorded
+attempts. The phase noise is an estimate from .noise with the loop opened at the gate, the core device's drain
+noise scaled to its large-signal gm (divided by the regulated loop gain). Flicker upconversion is not counted.
+pushing_stretch is printed as not measured, because the push deck sets VDDA to 1.6 and 2.0 V itself and never
+uses the corner's supply.
+
+### Tail headroom
+
+The wake-up deck printed the tail's margin, V_DS less V_DSAT of the always-on unit's current source and
+cascode at the SRC trough, while it still probed the schematic core. In the CI run of commit 3c82bdc
+(schematic) the least margin was 23 mV at tt, Q 10, 36 mV at tt, Q 20, 39 mV at tt, Q 40, 49 mV at ss_cold,
+Q 10, 47 mV at ss_cold, Q 40, 32 mV at ff_hot, Q 40 and -25 mV at ff_hot, Q 10, where the tail leaves
+saturation for part of each cycle at the trough. The extracted core's devices cannot be probed, so the deck
+now prints src_min_v, the lowest SRC. In run D it was 0.310 to 0.552 V, against the full-scale compliance
+of 0.214 to 0.302 V from the compliance bench.
+
+## Drawn core
+
+![lacoil_core as drawn](doc/core_layout.png)
+
+layout/core.py draws lacoil_core with klayout.db into build/layout/lacoil_core.gds. The core device's eight
+fingers sit in one p-well on SRC inside a deep n-well on VDDA, with the gate contacted at both ends and the
+gate resistor above. C1 and C2 are 345 MIM units of 30 x 30 um in 15 columns of 23, ordered BABBABABABABBAB
+so that both share a centroid. The 40 tail unit cells form a 4 x 10 array in a point-symmetric pattern, with
+the 9 dummies in the end columns and the centre. A ring of dummies, as the plan asks, would need 28 cells
+and is not drawn.
+
+layout/extract.py extracts the cell in Magic, capacitance only, and merges parallel fingers of equal size
+into one device with m, which keeps the core at the schematic's 121 transistors. signoff matches that
+netlist against the schematic and simulates it in every bench of both configurations. The cell measures
+522 x 855 um (446,519 um2, from lvs in the run below). Its wiring adds 12.7 pF, the largest part 3.4 pF from
+SRC to TREF, under 1 % of C2.
+
+signoff/lacoil_core.toml holds the drawn core's one row, the phase-noise estimate with the extracted core,
+and the planted layout fault (one cell of the group of 8 wired to M2's line), which lvs catches. signoff
+judges a row on the schematic whenever its bench holds an undrawn cell, and the phase-noise bench needs
+the undrawn DAC, bias and clamp, so that row stands in signoff/pending with a reason that starts with
+"tool:". The same runs with the extracted core are printed as the row's schematic item.
 
 ## Using it
 
@@ -110,25 +155,33 @@ in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make sim` | builds the sequencer for d_cosim and runs the wake-up at tt, Q 20; prints wake_us, amp_v, code and iact_ma among the figures |
+| `make layout` | draws the core cell and extracts it (needs PYTHON_EXE with the klayout module, and Magic) |
 | `make test` | runs the Python tests, then `signoff run` on each configuration in signoff/ |
 
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test` and prints signoff/pending.
 `make crossings` runs the blocks' shortest benches at the crossings outside CI (doc/crossings.md).
 
-The CI run of commit 3c82bdc in a fresh clone with an empty HOME ended SIGNOFF OPEN with every failure on
-the pending list. It took 53 minutes on 8 cores and 298 CPU minutes, against the aims of 30 minutes and 200
-CPU minutes, so CI is still over its budget and would pass 120 minutes on 2 cores. The dac bench is the
-largest share: its mismatch samples and the planted fault's rerun take 1 to 5 minutes a run at ss_cold and
-ff_hot, where each code step falls back to gmin stepping. Wall minutes a run under CI's load were about 13 to
-14 for each wake deck, 17 for rewake, 1.4 to 2.0 for push, 1.6 to 2.1 for pnoise, 0.9 to 1.3 for search and
-0.3 for start. These are wall minutes with 8 runs sharing 8 cores, taken from the run folders' file times;
-minutes on one core alone were not measured for every deck. In a run of its own at tt, Q 20 (schematic, not
-the CI run) the shortened wake deck gave the same figures as the earlier deck (wake_us 119.5 us both, amp_v
-0.45097 and 0.45089 V, f 3.35785 and 3.35786 MHz over the same window, count ratio 1), and the shortened
-rewake deck gave wake_us 122.5 us and amp_v 0.468 V, as in run C. The pushing_stretch row is printed as not measured,
-because the push deck sets VDDA to 1.6 and 2.0 V itself and never uses the corner's supply.
+Run D, the CI run of this work in a fresh clone with an empty HOME, ended SIGNOFF OPEN on both
+configurations with every failure on the pending list. It took 41.5 minutes on 8 cores and 194 CPU minutes.
+That is inside the 200 CPU minutes but over the 30-minute aim, so on 2 cores it would take about 100 minutes.
+signoff starts the tt, Q 20 wake-up and rewake late in its order, and rewake alone ran 18.7 minutes there.
 
-The results table above comes from the earlier run C and does not yet show this run's figures.
+| Deck | Minutes a run on one core, tt | Wall minutes a run in run D |
+|---|---|---|
+| wake (extracted core) | 14.0 | 12.6 to 14.4 |
+| rewake (extracted core) | not measured alone | 18.7 |
+| push, three temperatures | 6.0 (schematic core) | 1.3 to 2.2 a temperature |
+| pnoise (extracted core) | 2.2 | |
+| search | 1.2 (schematic core) | |
+| dac, one sample at ff_hot (extracted core) | 0.5 | |
+| compliance | 0.7 (schematic core) | |
+| det, pd, start | 0.5, 0.7, 0.4 (schematic core) | |
+| sqloop, sqstart, trefloop, trefstart | under 0.1 each | |
+
+The one-core minutes are CPU minutes of single runs made outside CI on this machine. Those marked
+schematic core were made before the core's layout key was set. The wall minutes come from the run folders'
+file times, with 8 runs sharing 8 cores. The wake deck is over its aim of 10 minutes on one core and rewake
+was not timed alone.
 
 ## Layout of the repository
 
@@ -140,5 +193,6 @@ The results table above comes from the earlier run C and does not yet show this 
 | lacoil/ | Python measurement code: phase noise, noise tables, waveforms, wake-up figures |
 | signoff/ | lacoil.toml, the locked lacoil.limits.toml, pending |
 | crossings/ | the crossings' configuration, run by `make crossings` outside CI |
+| layout/ | the core cell's drawing, its extraction and its picture, run by `make layout` and `make layout-plot` |
 | tests/ | pytest, tests/cases/, tests/faults/ |
-| doc/ | design review table and design failure notes |
+| doc/ | design review table, design failure notes, crossings, the core cell's picture |

@@ -124,3 +124,130 @@ values that the amplitude rows test. Attempt 1 has the same kind of step (+65 % 
 Neither was adopted, because the amplitude window over the whole Q range matters more than the loop gain's
 window. The fixed device stays, and the row stays open. The third attempt is the half-width groups switched by
 the top mantissa bit, which cut the density step at a boundary to about 1.2:1.
+
+## MIM top plates read as wiring capacitance
+The first drawing covered each 30 x 30 um MIM unit with met4 to contact its top plate. Magic extracted 11.6 pF
+between TANK and SRC and 17.4 pF between SRC and TREF besides the devices, about 4.6 % on each divider
+capacitor. Magic counts met4 over the bottom plate as plate-to-plate overlap (84 aF/um^2), although the top plate
+lies between them and shields it. Each unit is now contacted through a centred met4 strip 4 um wide, which
+leaves 2.1 and 3.4 pF, under 1 % of C1 and C2.
+
+## Cascodes of the top row too far from a tap
+Each unit cell carries its substrate tap along its bottom edge, so the cascodes of the top row lay 15.2 um from
+the nearest tap against Magic's 15 um latch-up rule (LU.2). A tap stripe now runs above the top row as well.
+
+## Single-finger unit cells moved the tail current
+An attempt to shorten the extracted netlist drew each unit device as one finger (8, 32 and 16 um wide) instead of
+2, 8 and 4 fingers of 4 um. The phase-noise bench then regulated at code 27 instead of 30 at tt, Q 20, because the
+unit current rose about 11 %. The kit bins a device by its finger width, and the exponent replica in lacoil_dac is
+built from 4 um fingers, so the mirror no longer matched. The unit cells keep the schematic's 4 um fingers. Magic
+extracts every finger as a device of its own, so the core had 568 transistors in the extracted netlist against
+121 in the schematic, and the phase-noise bench took 7 to 8 minutes a corner instead of 1.7. The section below
+gives the fix in "Wake-up deck past its time-out with the extracted core".
+
+## Regulated loop gain with exponent and M3 groups
+The third attempt split the core device into six groups of 1.25 x 0.15 um fingers, each with its own pfet_01v8
+drain switch to VDDA. Counting a segment as 2E + M3, the enabled width stepped up at the start of segments 2 to 6,
+that is at codes 16, 24, 32, 40 and 48. Group 0 (3.75 um) was always on, group 1 (1.25 um) was on for E >= 1,
+group 2 (2.5 um) for E >= 2 or E = 1 with M3, group 3 (2.5 um) for E >= 2, group 4 (8.75 um) for E = 3 or E = 2
+with M3, and group 5 (15 um) for E = 3. The enabled width was therefore 3.75, 5, 7.5, 10, 18.75 or 33.75 um. The
+decoder in lacoil_dac gated every enable with ENA, so all groups were off in power-down.
+
+The widths come from the loop gain against the current density at the regulated code in the two earlier
+attempts (18 pnoise points at three corners) and one check run at tt, Q 20 with a single 12 um device (code 33,
+loop gain 1.81). At fixed Q the loop gain fell as the density to the power 0.16 to 0.25 at Q 10 and 0.2 to 0.45
+at Q 20 and 40. Q 10 at ff_hot needs 27 uA/um or less for a loop gain of 1.3, and Q 20 and Q 40 at ss_cold need
+about 28 uA/um or more to stay under 2.0. Q 10, 20 and 40 regulate near codes 48, 32 and 16, so the widths
+around those codes set the loop gain, and the steps between them were kept at 1.33 to 1.9. The pnoise bench
+then gave the figures below (schematic).
+
+| Corner | Q | Code | Loop gain | r | amp_step_pct | Width step | amp_step_boundary_pct | pn10k_dbc |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10 | 49 | 1.573 | 0.564 | 6.5 | 47 to 48 | 16.9 | -131.33 |
+| tt | 20 | 33 | 1.641 | 0.229 | 6.7 | 31 to 32 | 13.7 | -132.95 |
+| tt | 40 | 17 | 1.722 | 0.116 | 6.6 | 15 to 16 | 14.1 | -135.86 |
+| ss_cold | 10 | 48 | 1.729 | 0.551 | 6.8 | 47 to 48 | 15.0 | -132.37 |
+| ss_cold | 20 | 33 | 1.763 | 0.223 | 6.4 | 31 to 32 | 12.1 | -134.17 |
+| ss_cold | 40 | 17 | 1.839 | 0.112 | 6.4 | 15 to 16 | 12.3 | -136.98 |
+| ff_hot | 10 | 50 | 1.369 | 0.539 | 6.6 | 47 to 48 | 29.9 | -129.74 |
+| ff_hot | 20 | 34 | 1.452 | 0.226 | 7.1 | 31 to 32 | 25.7 | -131.63 |
+| ff_hot | 40 | 18 | 1.501 | 0.112 | 7.4 | 15 to 16 | 34.8 | -134.45 |
+
+The loop gain lies in 1.37 to 1.84 against the window of 1.3 to 2.0. The amplitude rises by a nearly constant
+31 to 37 mV a code within a segment, and a width step adds about 20 to 65 mV more. The largest relative steps at ff_hot
+are taken from amplitudes of 0.30 to 0.32 V, far below the trip, where the curve is steepest. Near the trip the
+largest step measured by the search bench is 0.426 to 0.552 V across codes 39 to 40 (ff_hot, Q 16). With the code
+under that step just below the 0.44 V trip, the lowest code read clear would give about 0.57 V.
+
+The search bench (schematic) gave the final amplitudes below. It stopped at three points, marked "no figure",
+because a trial's envelope had not settled to 2 mV after the bench's longest wait of 8 us.
+
+| Q | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 10 | 0.483 V (code 49) | 0.470 V (code 48) | 0.439 V (code 49) |
+| 13 | 0.458 V (code 41) | 0.469 V (code 41) | 0.441 V (code 42) |
+| 16 | 0.458 V (code 38) | 0.450 V (code 37) | 0.552 V (code 40) |
+| 20 | 0.474 V (code 33) | 0.485 V (code 33) | 0.470 V (code 34) |
+| 28 | no figure | 0.485 V (code 24) | 0.467 V (code 25) |
+| 40 | no figure | 0.491 V (code 17) | no figure |
+
+The envelope relaxes with a time constant of about Rp C / (LG - 1), so a loop gain near 1.5 at Q 28 to 40 gives
+several microseconds, two to three times that of the fixed device. At tt, Q 28 code 23 drifted from 0.4021 to 0.3994 V
+over 11 us. A run of the same bench with a fourth wait of 16 us, outside the sign-off, ended at code 24 with
+0.481 V at tt, Q 28. At tt, Q 40 and ff_hot, Q 40 it stopped again on envelopes that moved by about 1 mV between
+waits (0.548, 0.548 and 0.547 V at code 19, 0.475, 0.472 and 0.472 V at code 18), because its projection does not
+accept a step that fails to shrink. The pnoise bench's 40 us runs give 0.436 and 0.473 V at codes 17 and 18 at
+ff_hot and 0.397 and 0.453 V at codes 15 and 16 at tt. The fixed device completes the search at tt, Q 40 (code 12,
+0.460 V), with four of its six trials needing the 8 us wait.
+
+The START bench at Q 40 kept the clamp rows (gate stress 1.747 V at tt and 1.949 V at ff_hot, p-well forward
+voltage -0.380 and -0.650 V). The dac bench gave a smallest step of 3.18 % at tt and 3.21 % at ss_cold, a largest
+step of 6.25 % and a range of 15.49 at both. It took 7.4 minutes at tt against 0.8 at ss_cold, because with the
+core held off an off group's drain lies between two off devices and every code step falls back to gmin stepping.
+
+The whole-circuit wake bench (schematic) decided the attempt.
+
+| Corner | Q | wake_us | amp_v | Code | count_ratio | iact_ma |
+|---|---|---|---|---|---|---|
+| tt | 20 | 113.5 | 0.441 | 32 | 1 | 0.453 |
+| tt | 40 | 119.5 | 0.389 | 15 | 1 | 0.281 |
+| ff_hot | 40 | 113.5 | 0.428 | 17 | 1 | 0.312 |
+
+At tt, Q 40 the amplitude row is missed. The first trial after START clears at code 31 and leaves the tank near
+0.89 V. The next trial at code 15, whose steady amplitude is 0.397 V, still sees 0.456 V at its decision 13 us
+later and reads clear. Every lower code then fails, the kicks at code 15 cannot lift the collapsed envelope, and
+READY rises at 0.389 V. At ff_hot, Q 40 code 17 (0.436 V steady, below the trip) reads clear in the same way and
+the search ends at 0.428 V. The envelope's decay time grows as 1 / (LG - 1), so the fixed device with its loop gain
+of 2.7 at Q 40 clears the same excess within one trial, while a loop gain of 1.5 to 1.7 needs two to three times
+as long. The loop-gain window and the sequencer's 13 us trial therefore conflict at Q 40. Holding the loop gain
+in the window needs a longer settle at high Q or a trial that starts from a quenched tank, which the 150 us
+wake-up budget and the sequencer's timing have to absorb. The attempt was not adopted. The fixed device stays, and
+the row stays open.
+
+## Wake-up deck past its time-out with the extracted core
+With the extracted core in place of the schematic, the whole-circuit wake-up at tt, Q 20 ran past the deck's
+40-minute limit under load and took 38.6 minutes on one core alone, against 11.4 with the schematic. The cause is
+the finger count above: Magic wrote every 4 um finger as a transistor of its own. Its figures moved little:
+wake-up 122.5 us, amplitude 0.466 V at code 30, count ratio 1, against 119.5 us, 0.451 V and code 29 with the
+schematic.
+
+The project now extracts the core itself (layout/extract.py, run by `make layout`). Magic extracts capacitance
+only, as before, and merges parallel fingers of equal size into one device with m, which leaves 121 transistors as in the schematic.
+signoff matches this netlist against the schematic and simulates it in every bench. With it the same wake-up gave
+the same figures (122.5 us, 0.4663 V, code 30, 3.3521 MHz, count ratio 1) in 14.0 minutes on one core, and the
+phase-noise bench at tt, Q 20 gave -133.47 dBc/Hz at code 31 in 2.2 minutes, as with the unmerged netlist.
+
+## Counter slip at ff_hot, Q 40 with the extracted core
+In the first CI run with the extracted core, the wake-up at ff_hot, Q 40 gave a count ratio of 1.0667. In the
+final 5 us one FOUT period lasted 293.7 ns, one tank cycle, against 587.5 ns for the others, so the flop toggled
+twice on one tank cycle or missed a division. The five other corner and Q pairs gave 1, and the schematic had
+given 1 at every corner. The cause is not found yet: either the squarer's output, which SRC feeds, carries a
+double edge with the drawn core's parasitics at the fast corner, or the flop's simulation slips as the kit notes
+describe for looser tolerances. The function row stays open until the squarer's output at that corner is read.
+
+## DAC sweep with a fixed gmin ladder
+A fixed two-stage gmin ladder (gminsteps=2) halved the DAC bench's time at nominal, but under mismatch it
+failed at some points of 12 of the 30 samples. ngspice then fell back to a transient operating point and
+returned tail currents that gave steps of -58 to -2384 %. The DAC bench is back on the default dynamic stepping.
+The compliance sweep, now a bench of its own at the three corners without mismatch, keeps the ladder, which
+gave the same compliance as the default stepping at tt and ff_hot.
