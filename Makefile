@@ -1,6 +1,7 @@
 # lacoil build and checks
 
 PYTHON ?= python3
+SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/seq.mk
@@ -41,8 +42,16 @@ crossings: seq
 pytest:
 	$(PYTHON) -m pytest -v tests
 
+# Run the configurations side by side, so that the core's short run fills the cores that the long decks leave
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+.PHONY: $(SIGNOFF_RUNS)
 signoff: seq layout
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@$(MAKE) --no-print-directory -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
+
+# Prefix each line with the configuration's name, and keep signoff's exit status through the pipe
+$(SIGNOFF_RUNS): signoff-%:
+	@echo "signoff run signoff/$*.toml"
+	@set -o pipefail; signoff run signoff/$*.toml 2>&1 | sed -u 's/^/$*: /'
 
 clean:
 	rm -rf build

@@ -1,9 +1,10 @@
 * lacoil bench fixture
 
-* Charge tolerance for the kit flop's femtofarad nodes
+* Charge tolerance for the kit flop's femtofarad nodes, and the KLU solver
 * With the default 1e-14 C the time step steps over the flop's internal transitions, and the divider
-* toggles on the wrong clock edges in simulation.
-.options chgtol=1e-16
+* toggles on the wrong clock edges in simulation. KLU solves the extracted core's larger matrix faster than
+* the default sparse solver and gave the same figures.
+.options chgtol=1e-16 klu
 
 * Logic supply
 Vddd vddd 0 {vddd}

@@ -33,6 +33,9 @@ def main():
 
     # Count the flop against the tank after ready
     ratio = 2.0 * waveform.frequency_ratio(t, columns["v(fout)"], tank, logic, tref, start=ready + 1e-6, stop=end)
+    # Count the squarer against the tank too, which tells a double edge at the flop's clock from a flop slip
+    squarer_ratio = waveform.frequency_ratio(t, columns["v(xlacoil.sq)"], tank, logic, tref, start=ready + 1e-6,
+                                             stop=end)
 
     # Take the frequency, the supply current and the review figures over the final window
     frequency = waveform.frequency(t, tank, tref, start=end - WINDOW, stop=end)
@@ -64,6 +67,7 @@ def main():
         "amp_v": final,
         "f_mhz": frequency / 1e6,
         "count_ratio": ratio,
+        "sq_ratio": squarer_ratio,
         "iact_ma": iact,
         "code": code,
         "noosc": noosc,

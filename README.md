@@ -147,16 +147,16 @@ the undrawn DAC, bias and clamp, so that row stands in signoff/pending with a re
 
 ## Using it
 
-You need the tools of this machine on PATH: ngspice 45, Icarus Verilog, Python 3 with NumPy and pytest,
-and signoff. signoff is the project's sign-off tool, and the project needs it to judge every row. Its last
-line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands
-in signoff/pending.
+You need the tools of this machine on PATH: ngspice 45, Icarus Verilog, Magic, Python 3 with NumPy and
+pytest, $PYTHON_EXE with the klayout module, and signoff. signoff is the project's sign-off tool, and the
+project needs it to judge every row. Its last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF
+OPEN means that everything that failed stands in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the sequencer for d_cosim and runs the wake-up at tt, Q 20; prints wake_us, amp_v, code and iact_ma among the figures |
 | `make layout` | draws the core cell and extracts it (needs PYTHON_EXE with the klayout module, and Magic) |
-| `make test` | runs the Python tests, then `signoff run` on each configuration in signoff/ |
+| `make test` | runs the Python tests, then `signoff run` on the configurations in signoff/ side by side, each line prefixed with its configuration's name |
 
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test` and prints signoff/pending.
 `make crossings` runs the blocks' shortest benches at the crossings outside CI (doc/crossings.md).

@@ -241,9 +241,18 @@ phase-noise bench at tt, Q 20 gave -133.47 dBc/Hz at code 31 in 2.2 minutes, as 
 In the first CI run with the extracted core, the wake-up at ff_hot, Q 40 gave a count ratio of 1.0667. In the
 final 5 us one FOUT period lasted 293.7 ns, one tank cycle, against 587.5 ns for the others, so the flop toggled
 twice on one tank cycle or missed a division. The five other corner and Q pairs gave 1, and the schematic had
-given 1 at every corner. The cause is not found yet: either the squarer's output, which SRC feeds, carries a
-double edge with the drawn core's parasitics at the fast corner, or the flop's simulation slips as the kit notes
-describe for looser tolerances. The function row stays open until the squarer's output at that corner is read.
+given 1 at every corner.
+
+A rerun of the same deck with SQ recorded (`signoff sim signoff/lacoil.toml wake --corner ff_hot --at q=40
+--samples 0`, extracted core) repeated the slip and located it. The squarer gave one clean rising edge for every
+tank cycle, 40 edges in the last 6 us, and the wake post script now prints that count as sq_ratio, which was 1.
+FOUT fell from 1.95 V to 0.04 V within one time step of 0.46 ns at 126.6977 us, 2.3 ns before SQ began to
+rise, while SQ sat at 0 V and the flop's reset input at VDDD. It then rang around 0 V for four steps, the
+trapezoidal rule's signature, and rose again on the next SQ edge. A static flop with its clock and reset at rest
+cannot change state, so the slip is the simulator's. "signoff, ngspice and kit notes" (section ngspice)
+describes the same extra toggles on the kit flop under looser tolerances. The deck already runs at trtol 1,
+which XSPICE sets, and chgtol 1e-16. No tighter setting was tried, because each would slow every run of the
+whole circuit. The function row stays open at that corner.
 
 ## DAC sweep with a fixed gmin ladder
 A fixed two-stage gmin ladder (gminsteps=2) halved the DAC bench's time at nominal, but under mismatch it
