@@ -92,7 +92,7 @@ XU2_0 SRC VB_CS VB_CAS M1 VSS lacoil_core_unit
 XU2_1 SRC VB_CS VB_CAS M1 VSS lacoil_core_unit
 XU1_0 SRC VB_CS VB_CAS M0 VSS lacoil_core_unit
 
-* Dummies, 9 cells off, complete a 4 x 10 array in its end columns and centre
+* Dummies, 29 cells off, a ring of 28 around the 4 x 8 array and one at its centre
 XUD_0 VSS VSS VSS VSS VSS lacoil_core_unit
 XUD_1 VSS VSS VSS VSS VSS lacoil_core_unit
 XUD_2 VSS VSS VSS VSS VSS lacoil_core_unit
@@ -102,4 +102,24 @@ XUD_5 VSS VSS VSS VSS VSS lacoil_core_unit
 XUD_6 VSS VSS VSS VSS VSS lacoil_core_unit
 XUD_7 VSS VSS VSS VSS VSS lacoil_core_unit
 XUD_8 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_9 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_10 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_11 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_12 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_13 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_14 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_15 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_16 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_17 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_18 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_19 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_20 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_21 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_22 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_23 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_24 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_25 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_26 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_27 VSS VSS VSS VSS VSS lacoil_core_unit
+XUD_28 VSS VSS VSS VSS VSS lacoil_core_unit
 .ends lacoil_core

@@ -61,13 +61,15 @@ MIM_CONTACT = 4.0
 
 # Tail unit array, rows from the bottom
 # A is the always-on group of 16, B, C, D and E the groups of 8, 4, 2 and 1 on M3 to M0, and X a dummy.
-# The nine dummies close both ends of the rows and the centre. Along a column each current source sits between
-# its own switch and cascode, so the rows need no dummies above and below.
+# A ring of 28 dummies surrounds the 4 x 8 core of the array, and one more fills its centre, so that every
+# active cell sees the same neighbours on all four sides.
 UNIT_MAP = [
+    "XXXXXXXXXX",
     "XAAABBAAAX",
     "XBACXDCABX",
     "XBACDECABX",
     "XAAABBAAAX",
+    "XXXXXXXXXX",
 ]
 SWITCH = {"A": "VDDA", "B": "M3", "C": "M2", "D": "M1", "E": "M0"}
 

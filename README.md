@@ -129,12 +129,11 @@ of 0.214 to 0.302 V from the compliance bench.
 layout/core.py draws lacoil_core with klayout.db into build/layout/lacoil_core.gds. The core device's eight
 fingers sit in one p-well on SRC inside a deep n-well on VDDA, with the gate contacted at both ends and the
 gate resistor above. C1 and C2 are 345 MIM units of 30 x 30 um in 15 columns of 23, ordered BABBABABABABBAB
-so that both share a centroid. The 40 tail unit cells form a 4 x 10 array in a point-symmetric pattern, with
-the 9 dummies in the end columns and the centre. A ring of dummies, as the plan asks, would need 28 cells
-and is not drawn.
+so that both share a centroid. The 31 active tail unit cells and one dummy at the centre form a 4 x 8 array
+in a point-symmetric pattern, and a ring of 28 dummies surrounds it, 60 cells in 6 rows of 10.
 
 layout/extract.py extracts the cell in Magic, capacitance only, and merges parallel fingers of equal size
-into one device with m, which keeps the core at the schematic's 121 transistors. signoff matches that
+into one device with m, which keeps the core at the schematic's 181 transistors. signoff matches that
 netlist against the schematic and simulates it in every bench of both configurations. The cell measures
 522 x 855 um (446,519 um2, from lvs in the run below). Its wiring adds 12.7 pF, the largest part 3.4 pF from
 SRC to TREF, under 1 % of C2.
