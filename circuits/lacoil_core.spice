@@ -34,6 +34,13 @@ XMcs m VB_CS s VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=37.16
 XMcas OUT VB_CAS m VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.58 ps=27.87 $ low V_T keeps VB_CAS and the compliance low, V_dsat 0.10 V at 40 uA
 .ends lacoil_core_unit
 
+* Dummy unit cell, the unit's devices with every terminal on VSS
+.subckt lacoil_core_dummy VSS
+XMsw VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMcs VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=37.16 ps=46.45
+XMcas VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.58 ps=27.87
+.ends lacoil_core_dummy
+
 .subckt lacoil_core TANK SRC TREF VB_CS VB_CAS M0 M1 M2 M3 VDDA VSS
 
 * Core device in its own p-well on SRC
@@ -92,34 +99,34 @@ XU2_0 SRC VB_CS VB_CAS M1 VSS lacoil_core_unit
 XU2_1 SRC VB_CS VB_CAS M1 VSS lacoil_core_unit
 XU1_0 SRC VB_CS VB_CAS M0 VSS lacoil_core_unit
 
-* Dummies, 29 cells off, a ring of 28 around the 4 x 8 array and one at its centre
-XUD_0 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_1 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_2 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_3 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_4 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_5 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_6 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_7 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_8 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_9 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_10 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_11 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_12 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_13 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_14 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_15 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_16 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_17 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_18 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_19 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_20 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_21 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_22 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_23 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_24 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_25 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_26 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_27 VSS VSS VSS VSS VSS lacoil_core_unit
-XUD_28 VSS VSS VSS VSS VSS lacoil_core_unit
+* Dummies, 29 cells with every terminal on VSS, a ring of 28 around the 4 x 8 array and one at its centre
+XUD_0 VSS lacoil_core_dummy
+XUD_1 VSS lacoil_core_dummy
+XUD_2 VSS lacoil_core_dummy
+XUD_3 VSS lacoil_core_dummy
+XUD_4 VSS lacoil_core_dummy
+XUD_5 VSS lacoil_core_dummy
+XUD_6 VSS lacoil_core_dummy
+XUD_7 VSS lacoil_core_dummy
+XUD_8 VSS lacoil_core_dummy
+XUD_9 VSS lacoil_core_dummy
+XUD_10 VSS lacoil_core_dummy
+XUD_11 VSS lacoil_core_dummy
+XUD_12 VSS lacoil_core_dummy
+XUD_13 VSS lacoil_core_dummy
+XUD_14 VSS lacoil_core_dummy
+XUD_15 VSS lacoil_core_dummy
+XUD_16 VSS lacoil_core_dummy
+XUD_17 VSS lacoil_core_dummy
+XUD_18 VSS lacoil_core_dummy
+XUD_19 VSS lacoil_core_dummy
+XUD_20 VSS lacoil_core_dummy
+XUD_21 VSS lacoil_core_dummy
+XUD_22 VSS lacoil_core_dummy
+XUD_23 VSS lacoil_core_dummy
+XUD_24 VSS lacoil_core_dummy
+XUD_25 VSS lacoil_core_dummy
+XUD_26 VSS lacoil_core_dummy
+XUD_27 VSS lacoil_core_dummy
+XUD_28 VSS lacoil_core_dummy
 .ends lacoil_core

@@ -282,6 +282,11 @@ def unit_cell(canvas, x, y, kind):
     canvas.box("met2", cascode.x1, y + SOURCE_Y + upper, cascode.x2, y + CASCODE_Y + middle)
     rail(canvas, cascode, drains(cascode), y + CASCODE_Y + upper, y + CASCODE_Y + UNIT_FINGER_WIDTH - 0.1)
 
+    # Tie a dummy's s and m to VSS, so that every terminal of its devices is on VSS
+    if not active:
+        canvas.box("met2", switch.x1, y + SWITCH_Y + middle - 0.1, switch.x2, y + SWITCH_Y + upper + 0.1)
+        canvas.box("met2", cascode.x1, y + CASCODE_Y + middle - 0.1, cascode.x2, y + CASCODE_Y + upper + 0.1)
+
     # Take each rail that leaves the cell to its track
     leaving = [("VSS", SWITCH_Y + 0.2, SWITCH_Y + middle - 0.1),
                (output, CASCODE_Y + upper + 0.1, CASCODE_Y + UNIT_FINGER_WIDTH - 0.3)]

@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "circuits" / f"{CELL}.spice"
 
 # Magic extracts capacitance only and merges parallel fingers of equal size into one device with m.
-# Each finger would otherwise be a device of its own, 568 in the core against 121 in the schematic, and
-# every bench that holds the core would run about three times longer.
+# Each finger would otherwise be a device of its own, and every bench that holds the core would run about
+# three times longer.
 SCRIPT = """crashbackups stop
 drc off
 gds read {gds}
@@ -44,11 +44,20 @@ def schematic_ports():
     raise RuntimeError(f"{SCHEMATIC} has no .subckt {CELL}")
 
 
+def shorted(words):
+    """A transistor whose four terminals are one net."""
+    return words[0].startswith("X") and "fet" in " ".join(words) and len(set(words[1:5])) == 1
+
+
 def tidy(text, ports):
     """Give the subcircuit the schematic's port order, plain net names and a lower-case multiplier."""
     lines, found = [], 0
     for line in text.splitlines():
         words = line.split()
+        # Drop the dummies, whose every terminal is on VSS. They carry no current and no charge, and the 87
+        # of them cost a quarter of every whole-circuit run. The lvs check drops them on both sides too.
+        if words and shorted(words):
+            continue
         if words and words[0].lower() == ".subckt":
             if words[1] != CELL or sorted(words[2:]) != sorted(ports):
                 raise RuntimeError(f"extracted ports {words[2:]} differ from the schematic's {ports}")

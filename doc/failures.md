@@ -252,7 +252,40 @@ trapezoidal rule's signature, and rose again on the next SQ edge. A static flop 
 cannot change state, so the slip is the simulator's. "signoff, ngspice and kit notes" (section ngspice)
 describes the same extra toggles on the kit flop under looser tolerances. The deck already runs at trtol 1,
 which XSPICE sets, and chgtol 1e-16. No tighter setting was tried, because each would slow every run of the
-whole circuit. The function row stays open at that corner.
+whole circuit.
+
+In run F, the CI run of commit 354c062 (KLU, and the ring of dummies drawn), the same deck gave a count ratio
+of 1 at ff_hot, Q 40, and every other corner and Q pair gave 1 as well, so the function row is met there. The
+slip depends on the exact sequence of time steps, which both changes moved. Its cause, the kit flop's nodes
+without capacitance under the trapezoidal rule, is still there.
+
+## Dummy cells slowed every whole-circuit run
+The ring of 28 dummy unit cells raised the core's transistors from 97 to 181. Each dummy had its gates, its
+output and its substrate on VSS, but the nodes between its switch, source and cascode floated. In run F the
+wake-up decks took 16.8 to 18.4 minutes with 8 runs sharing 8 cores, against 12.6 to 14.4 in run D before the
+ring, and CI spent 254 CPU minutes against its 200.
+
+A 30 us slice of the wake-up at tt, Q 20 (EN, START and the first trial) showed where the time goes. It took
+43,351 time points and 134,849 iterations, and loading the devices took 69 % of the run. Half the accepted points
+lie within 10 ns of an edge of SQ, about 95 points an edge, and the counter flop adds about 30 of them to each
+rising edge. The edges of CLK, where the comparator regenerates, take another 16 %. The same slice with the 87
+dummy transistors left out took the same number of points and iterations in 125 s against 166 s, so the
+dummies cost a quarter of the run.
+
+Each dummy now ties its inner nodes to VSS in the layout and the schematic, so that every terminal of its
+devices is on VSS. The lvs check drops such shorted devices on both sides, and layout/extract.py leaves them
+out of the simulated netlist, where they carry no current and no charge. The wake-up at tt, Q 20 gave the
+same figures as in run F (122.5 us, 0.4662 V, code 30, 3.352 MHz, count ratio 1) in 12.5 minutes on one core
+(`signoff sim signoff/lacoil.toml wake --corner tt --at q=20 --samples 0`). Magic's wiring capacitance fell
+from 13.3 to 12.7 pF, because the dummies' inner nodes are now VSS.
+
+## Simulator settings for the wake-up deck
+The wake-up deck is still over its 10 minutes on one core. Two settings were tried on the same 30 us slice,
+beside the ones that "signoff, ngspice and kit notes" (section ngspice) records. Device bypass
+(`.options bypass=1`) ran at least 1.9 times slower: it had reached 21.6 us after 293 s and was stopped. The
+counter flop with the capacitance of its own layout (the kit cell extracted by `signoff extract`) took 43,202
+time points and 132,280 iterations, the same as the kit's netlist. Neither was adopted. The steps at SQ's and
+CLK's edges come from the circuit's fast nodes under trtol 1 and chgtol 1e-16, which the counter flop needs.
 
 ## DAC sweep with a fixed gmin ladder
 A fixed two-stage gmin ladder (gminsteps=2) halved the DAC bench's time at nominal, but under mismatch it
