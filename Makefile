@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/seq.mk
 
-.PHONY: all sim test pytest signoff crossings layout layout-plot clean
+.PHONY: all sim seqtb test pytest signoff crossings layout layout-plot clean
 
 all: seq layout
 
@@ -31,6 +31,10 @@ layout-plot: $(CORE_GDS)
 # Run one wake-up at the typical corner, Q 20, without mismatch samples
 sim: seq layout
 	signoff sim signoff/lacoil.toml wake --corner tt --at q=20 --samples 0
+
+# Run the sequencer's Icarus testbench around the oscillator's envelope
+seqtb:
+	$(PYTHON) tb/run.py
 
 test: pytest signoff
 

@@ -85,7 +85,7 @@ that the row asks for.
 | squarer_startup | 2.86 us (1.94 to 2.86) | at most 10 us | ss_cold | schematic | D |
 | tref_stability | 79.6 deg (79.6 to 84.1) | at least 45 deg | tt | schematic | D |
 | tref_startup | 7.44 us (5.89 to 7.44) | at most 10 us | ss_cold | schematic | D |
-| logic_bench, logic_reset | not built | 0 | | | |
+| logic_bench, logic_reset | 0 failed checks of 261, 0 unknown outputs | 0 | | envelope fitted to run F | see below |
 | flow_violations, flow_setup_slack, flow_hold_slack | not built | 0, 0 ns, 0 ns | | | |
 
 Rows of the project's own:
@@ -104,6 +104,8 @@ Rows of the project's own:
 The drawn core's own configuration (signoff/lacoil_core.toml) passed DRC, LVS and extraction in run D, and
 its fault is caught by lvs. Its phase-noise row stands open for the tool reason given under "Drawn core".
 
+logic_bench and logic_reset come from `signoff sim signoff/lacoil.toml seqtb` outside CI, not from run D.
+
 Rows not met and parts not built yet are listed in signoff/pending, which CI prints. function misses at
 ff_hot, Q 40 with the extracted core: one FOUT period in the final window lasted one tank cycle (design failure
 notes, "Counter slip at ff_hot, Q 40 with the extracted core"). regulated_loop_gain misses after three recorded
@@ -121,6 +123,34 @@ Q 10, 47 mV at ss_cold, Q 40, 32 mV at ff_hot, Q 40 and -25 mV at ff_hot, Q 10, 
 saturation for part of each cycle at the trough. The extracted core's devices cannot be probed, so the deck
 now prints src_min_v, the lowest SRC. In run D it was 0.310 to 0.552 V, against the full-scale compliance
 of 0.214 to 0.302 V from the compliance bench.
+
+## Sequencer testbench
+
+tb/lacoil_seq_tb.sv checks rtl/lacoil_seq.sv in Icarus around a behavioural envelope of the oscillator
+(tb/lacoil_envelope.sv). The tank amplitude A follows dA/dt = A (G(A) Rp - 1) / (2 Rp C), stepped every
+10 ns, where the core's negative conductance G(A) = G0 / (1 + (A/A_s)^2) saturates with amplitude and G0
+follows the tail current I = 5 uA (16 + M) 2^E. The steady amplitude is then A_s sqrt(LG - 1), reached with
+the time constant Rp C LG / (LG - 1). The detector holds the largest amplitude since DRST fell, and the
+comparator reports it against the trip on each rising CLK edge. Its verdict is random while VTH settles after
+EN and while the detector recovers after DRST, so the search may use only the samples that the sequencer
+counts.
+
+tb/envelope.svh holds every parameter with its source. The envelope is fitted to the regulated code and
+amplitude of the whole-circuit wake-up runs of CI run F (extracted core) at a loop gain of 1.5, and the trip
+is the det bench's at the same corner. The Verilog-A model will supply these figures once it is built.
+
+| Check | Cases | Passes when |
+|---|---|---|
+| search | tt at Q 10, 20, 30 (between the Q 20 and Q 40 runs) and 40; ss_cold and ff_hot at Q 10 and 40 | READY within 150 us of EN, code within one of the lowest code whose steady amplitude clears, amplitude within 10 % of steady at READY, each decision away from that code as the steady verdict, READY and CODE held for 30 us |
+| power-down | EN low after READY, during START, in the detector's recovery, in a decision, for 300 ns, on a clock edge, with CLK stopped | CODE 0, DRST 1, READY 0, NOOSC 0 and CMP 0 at once and for 20 us, then a new search passes |
+| EN edge | EN rising on a clock edge, 1 ps before and 1 ps after one | the search passes |
+| CLK stopped | 20 us low in a trial, high in a decision, after READY, and while EN rises | outputs hold, and the search passes |
+| no sensor | the tank never grows | CODE stays 63, NOOSC and READY rise, and hold |
+| reset | EN unknown for 3 cycles from an unknown start, then low | no output unknown on any cycle once EN has fallen |
+
+Each check prints a line, and tb/run.py prints the failed checks as failures and the unknown outputs as
+unknown_outputs. The planted logic fault (tests/faults/kick_full_scale.patch) kicks at full scale after a
+failed trial, which ends every Q 40 search at code 10 (18 failures).
 
 ## Drawn core
 
@@ -154,6 +184,7 @@ OPEN means that everything that failed stands in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make sim` | builds the sequencer for d_cosim and runs the wake-up at tt, Q 20; prints wake_us, amp_v, code and iact_ma among the figures |
+| `make seqtb` | runs the sequencer's Icarus testbench in build/seqtb/ and prints failures and unknown_outputs |
 | `make layout` | draws the core cell and extracts it (needs PYTHON_EXE with the klayout module, and Magic) |
 | `make test` | runs the Python tests, then `signoff run` on the configurations in signoff/ side by side, each line prefixed with its configuration's name |
 
@@ -188,6 +219,7 @@ was not timed alone.
 |---|---|
 | circuits/ | one block a file, the top level lacoil.spice, the sequencer's simulation view |
 | rtl/, mk/ | the sequencer and its Icarus build |
+| tb/ | the sequencer's testbench, the oscillator's envelope and its parameters, the bench's runner |
 | benches/ | ngspice decks, their post scripts and the phase-noise command bench |
 | lacoil/ | Python measurement code: phase noise, noise tables, waveforms, wake-up figures |
 | signoff/ | lacoil.toml, the locked lacoil.limits.toml, pending |
