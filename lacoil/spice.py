@@ -13,11 +13,14 @@ set ngbehavior=hsa
 FATAL = ("error", "timestep too small", "singular matrix", "aborted")
 
 
-def run(deck, folder, name, timeout=1800):
-    """Run one deck in batch mode in folder and return its log; raise on any failure it reports."""
+def run(deck, folder, name, timeout=1800, init=()):
+    """Run one deck in batch mode in folder and return its log; raise on any failure it reports.
+
+    init adds lines to the session settings, such as an osdi command that loads a compiled model.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(SPICEINIT + "".join(f"{line}\n" for line in init))
     path = folder / f"{name}.sp"
     path.write_text(deck)
     print(f"ngspice: {path.name}", flush=True)
