@@ -6,9 +6,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/seq.mk
 
-.PHONY: all sim test pytest signoff crossings layout layout-plot clean
+.PHONY: all sim test pytest signoff crossings layout layout-plot model clean
 
-all: seq layout
+all: seq layout model
+
+# Compile the Verilog-A model of tank, core and chip capacitance
+MODEL_OSDI := build/model/lacoil.osdi
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/lacoil.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # Draw the core cell with the klayout module of $(PYTHON_EXE)
 CORE_GDS := build/layout/lacoil_core.gds

@@ -200,10 +200,8 @@ def main():
             conductances.append(conductance)
             capacitances.append(capacitance)
     core = model.fit_core(currents, amplitudes, conductances)
-    chip = float(np.mean(capacitances))
-    cpar = chip - C1 * C2 / (C1 + C2)
     print(f"core: gain {core.gain:.4f}, vs_ref {core.vs_ref:.4f} V, exponent {core.exponent:.4f}, "
-          f"misfit {core.rms_pct:.2f} % rms, {core.worst_pct:.2f} % worst; chip {chip * 1e12:.2f} pF", flush=True)
+          f"misfit {core.rms_pct:.2f} % rms, {core.worst_pct:.2f} % worst", flush=True)
 
     # Take the regulated code from the fit, and the codes above it
     predicted = {code: core.steady_amplitude(model.tail_current(code, dac.unit), bench.rp) for code in range(64)}
@@ -213,6 +211,12 @@ def main():
     first = min(clear[0], 63 - CHECK_STEPS[-1])
     codes = [first + step for step in CHECK_STEPS]
     print(f"regulated code {clear[0]} by the fit; checked codes {codes}", flush=True)
+
+    # Take the chip capacitance at the regulated code's amplitude
+    regulated = model.tail_current(clear[0], dac.unit)
+    chip = model.chip_capacitance(currents, amplitudes, capacitances, regulated, predicted[clear[0]])
+    cpar = chip - C1 * C2 / (C1 + C2)
+    print(f"chip capacitance {chip * 1e12:.2f} pF, {cpar * 1e12:+.2f} pF over the divider", flush=True)
 
     # Run the model and the transistors at the codes
     card = (f".model lacoil_fit lacoil inductance={INDUCTANCE} capacitance={TANK_C} q={q} f_q={Q_FREQUENCY} "

@@ -166,6 +166,20 @@ def fit_core(currents, amplitudes, conductances):
                 float(np.sqrt(np.mean(errors ** 2))), float(np.max(np.abs(errors))))
 
 
+def chip_capacitance(currents, amplitudes, capacitances, current, amplitude):
+    """Capacitance at TANK at one tail current and amplitude, from a plane in amplitude and log current."""
+    currents = _finite("currents", currents)
+    amplitudes = _finite("amplitudes", amplitudes, currents.size)
+    capacitances = _finite("capacitances", capacitances, currents.size)
+    if np.any(currents <= 0) or not current > 0:
+        raise ValueError("tail currents must be positive")
+    terms = np.column_stack([np.ones(currents.size), amplitudes, np.log(currents)])
+    if currents.size < 3 or np.linalg.matrix_rank(terms) < 3:
+        raise ValueError("the capacitance fit needs points at two amplitudes and two tail currents at least")
+    plane = np.linalg.lstsq(terms, capacitances, rcond=None)[0]
+    return float(plane @ [1.0, amplitude, math.log(current)])
+
+
 def fundamental(t, v, i, frequency, start, cycles):
     """Fundamental admittance i/v at a frequency over whole cycles from start, by Fourier sums on ngspice's steps."""
     t = _finite("time", t)
