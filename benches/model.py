@@ -41,6 +41,9 @@ MODEL_STOP_S = 60e-6
 WINDOW_S = 3e-6
 STEP_S = 4e-9
 
+# Largest change of the mean peak from one window to the next that counts as settled
+SETTLED_PCT = 0.5
+
 
 def blocks(header, netlist, bits):
     """Core, DAC, bias and clamp with supplies, reference sink and code lines."""
@@ -177,6 +180,8 @@ def settled(t, tank, tref, stop, name):
     drift = 100 * (amplitude / earlier - 1)
     print(f"{name}: amplitude {amplitude:.4f} V ({drift:+.2f} % over the last {WINDOW_S * 1e6:.0f} us), "
           f"frequency {frequency / 1e6:.4f} MHz", flush=True)
+    if abs(drift) > SETTLED_PCT:
+        raise RuntimeError(f"{name}: the amplitude moved {drift:+.2f} % over the last window and has not settled")
     return amplitude, frequency, drift
 
 
@@ -226,15 +231,15 @@ def main():
     transistors = [bench.oscillate(code, predicted[code]) for code in codes]
     error = model.worst_error_pct([one[0] for one in modelled], [one[0] for one in transistors])
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     figures = {"amp_err_pct": error, "iu_ua": dac.unit * 1e6, "dac_misfit_pct": dac.worst_pct,
                "gain": core.gain, "vs_ref_v": core.vs_ref, "exponent": core.exponent, "cpar_pf": cpar * 1e12,
-               "fit_rms_pct": core.rms_pct, "fit_worst_pct": core.worst_pct, "regulated_code": clear[0]}
+               "fit_rms_pct": core.rms_pct, "fit_worst_pct": core.worst_pct, "fit_regulated_code": clear[0]}
     for index, (code, (amp_m, f_m, drift_m), (amp_t, f_t, drift_t)) in enumerate(zip(codes, modelled, transistors), 1):
         figures.update({f"code_{index}": code, f"model_{index}_v": amp_m, f"tran_{index}_v": amp_t,
                         f"err_{index}_pct": 100 * (amp_m / amp_t - 1), f"model_{index}_mhz": f_m / 1e6,
                         f"tran_{index}_mhz": f_t / 1e6, f"tran_{index}_drift_pct": drift_t})
-    figures["cpu_min"] = (used.ru_utime + used.ru_stime) / 60
+    figures["cpu_min"] = sum(one.ru_utime + one.ru_stime for one in used) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
