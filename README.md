@@ -77,7 +77,7 @@ that the row asks for.
 | pushing_stretch | not measured, see below | at most 100 ppm | | | D |
 | powerdown_current | 0.171 uA | at most 5 uA | ff_hot | extracted core | D |
 | active_current | 0.435 mA | at most 1.0 mA | tt, Q 20 | extracted core | D |
-| model_fit | not built | at most 10 % | | | |
+| model_fit | 1.79 % (0.86 to 1.79) | at most 10 % | ff_hot, Q 20 | extracted core | M |
 | function_typical | 1.000 | 0.999 to 1.001 | tt, Q 20 | extracted core | D |
 | function | 1.0667 at ff_hot, Q 40, 1.000 elsewhere; missed | 0.999 to 1.001 | ff_hot, Q 40 | extracted core | D |
 | dac_monotonic | 2.34 % (2.34 to 3.34), 10 samples | at least 0 | tt | schematic | D |
@@ -103,6 +103,9 @@ Rows of the project's own:
 
 The drawn core's own configuration (signoff/lacoil_core.toml) passed DRC, LVS and extraction in run D, and
 its fault is caught by lvs. Its phase-noise row stands open for the tool reason given under "Drawn core".
+
+model_fit comes from run M, `signoff sim signoff/lacoil.toml model` at each corner outside CI at the commit
+that added the model bench (doc/model.md); it has not yet run in CI.
 
 Rows not met and parts not built yet are listed in signoff/pending, which CI prints. function misses at
 ff_hot, Q 40 with the extracted core: one FOUT period in the final window lasted one tank cycle (design failure
@@ -146,7 +149,7 @@ the undrawn DAC, bias and clamp, so that row stands in signoff/pending with a re
 
 ## Using it
 
-You need the tools of this machine on PATH: ngspice 45, Icarus Verilog, Magic, Python 3 with NumPy and
+You need the tools of this machine on PATH: ngspice 45, Icarus Verilog, Magic, OpenVAF, Python 3 with NumPy and
 pytest, $PYTHON_EXE with the klayout module, and signoff. signoff is the project's sign-off tool, and the
 project needs it to judge every row. Its last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed stands in signoff/pending.
@@ -155,6 +158,7 @@ OPEN means that everything that failed stands in signoff/pending.
 |---|---|
 | `make sim` | builds the sequencer for d_cosim and runs the wake-up at tt, Q 20; prints wake_us, amp_v, code and iact_ma among the figures |
 | `make layout` | draws the core cell and extracts it (needs PYTHON_EXE with the klayout module, and Magic) |
+| `make model` | compiles the Verilog-A model of tank, core and chip capacitance into build/model/lacoil.osdi (doc/model.md) |
 | `make test` | runs the Python tests, then `signoff run` on the configurations in signoff/ side by side, each line prefixed with its configuration's name |
 
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test` and prints signoff/pending.
@@ -171,6 +175,7 @@ signoff starts the tt, Q 20 wake-up and rewake late in its order, and rewake alo
 | rewake (extracted core) | not measured alone | 18.7 |
 | push, three temperatures | 6.0 (schematic core) | 1.3 to 2.2 a temperature |
 | pnoise (extracted core) | 2.2 | |
+| model (extracted core) | 1.0 (0.9 at ff_hot, 1.1 at ss_cold) | |
 | search | 1.2 (schematic core) | |
 | dac, one sample at ff_hot (extracted core) | 0.5 | |
 | compliance | 0.7 (schematic core) | |
@@ -188,10 +193,11 @@ was not timed alone.
 |---|---|
 | circuits/ | one block a file, the top level lacoil.spice, the sequencer's simulation view |
 | rtl/, mk/ | the sequencer and its Icarus build |
-| benches/ | ngspice decks, their post scripts and the phase-noise command bench |
-| lacoil/ | Python measurement code: phase noise, noise tables, waveforms, wake-up figures |
+| benches/ | ngspice decks, their post scripts and the phase-noise and model command benches |
+| lacoil/ | Python measurement code: phase noise, noise tables, waveforms, wake-up figures, the model fit |
+| model/ | the Verilog-A model, compiled by `make model` |
 | signoff/ | lacoil.toml, the locked lacoil.limits.toml, pending |
 | crossings/ | the crossings' configuration, run by `make crossings` outside CI |
 | layout/ | the core cell's drawing, its extraction and its picture, run by `make layout` and `make layout-plot` |
 | tests/ | pytest, tests/cases/, tests/faults/ |
-| doc/ | design review table, design failure notes, crossings, the core cell's picture |
+| doc/ | design review table, design failure notes, crossings, the oscillator model, the core cell's picture |

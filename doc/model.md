@@ -66,4 +66,12 @@ From `signoff sim signoff/lacoil.toml model --corner CORNER` at each corner, out
 
 | Corner | amp_err_pct | Codes | Transistors | Model | g | V_ref | n | C_par | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-RESULTS
+| tt | 0.97 % | 31, 34, 37 | 0.487, 0.574, 0.677 V | 0.483, 0.568, 0.670 V | 0.557 | 0.105 V | 0.541 | -4.0 pF | 0.99 min |
+| ss_cold | 0.86 % | 31, 34, 37 | 0.485, 0.571, 0.671 V | 0.483, 0.566, 0.665 V | 0.561 | 0.091 V | 0.556 | +14.9 pF | 1.06 min |
+| ff_hot | 1.79 % | 32, 35, 38 | 0.483, 0.590, 0.691 V | 0.475, 0.580, 0.685 V | 0.550 | 0.133 V | 0.508 | -21.8 pF | 0.86 min |
+
+The model's amplitude is 0.4 to 1.8 % below the transistors' at every checked code. The fit's worst
+misfit in G is 2.1 to 2.7 %, and the DAC's unit current fits the eight codes within 0.5 %. The model's
+frequency is 0.2 % above the transistors', because C_par is taken from the drive at the tank's nominal
+frequency. The row is printed as met on the schematic, since the DAC, bias and clamp have no layout.
+The CPU minutes are the bench's own count, the Python process and its ngspice and OpenVAF runs on one core.
