@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/seq.mk
 
-.PHONY: all sim test pytest signoff crossings layout layout-plot clean
+.PHONY: all sim test pytest signoff crossings flow layout layout-plot clean
 
 all: seq layout
 
@@ -33,6 +33,10 @@ sim: seq layout
 	signoff sim signoff/lacoil.toml wake --corner tt --at q=20 --samples 0
 
 test: pytest signoff
+
+# Take the sequencer through the kit's OpenROAD flow in build/flow, outside signoff
+flow:
+	$(PYTHON) flow/run.py
 
 # Run each block's shortest bench at the crossings, outside CI
 CROSSING_BENCHES := dac det sqloop sqstart trefloop trefstart start

@@ -86,7 +86,9 @@ that the row asks for.
 | tref_stability | 79.6 deg (79.6 to 84.1) | at least 45 deg | tt | schematic | D |
 | tref_startup | 7.44 us (5.89 to 7.44) | at most 10 us | ss_cold | schematic | D |
 | logic_bench, logic_reset | not built | 0 | | | |
-| flow_violations, flow_setup_slack, flow_hold_slack | not built | 0, 0 ns, 0 ns | | | |
+| flow_violations | 0 | 0 | | routed sequencer | sim |
+| flow_setup_slack | 794.89 ns (794.89 to 798.74) | at least 0 ns | slow Liberty | routed sequencer | sim |
+| flow_hold_slack | 0.113 ns (0.113 to 0.425) | at least 0 ns | fast Liberty | routed sequencer | sim |
 
 Rows of the project's own:
 
@@ -101,7 +103,8 @@ Rows of the project's own:
 | clamp_pwell_forward | -0.192 V (-1.050 to -0.192) | at most 0.3 V | ss_cold, Q 40 | extracted core | D |
 | rewake_wakeup, rewake_amplitude | 119.5 us, 0.449 V | at most 150 us; 0.40 to 0.60 V | tt, Q 20 | extracted core | D |
 
-The drawn core's own configuration (signoff/lacoil_core.toml) passed DRC, LVS and extraction in run D, and
+The flow rows marked sim come from `signoff sim signoff/lacoil.toml flow` on this machine, outside CI.
+CI has not run the flow bench yet. The drawn core's own configuration (signoff/lacoil_core.toml) passed DRC, LVS and extraction in run D, and
 its fault is caught by lvs. Its phase-noise row stands open for the tool reason given under "Drawn core".
 
 Rows not met and parts not built yet are listed in signoff/pending, which CI prints. function misses at
@@ -144,10 +147,47 @@ judges a row on the schematic whenever its bench holds an undrawn cell, and the 
 the undrawn DAC, bias and clamp, so that row stands in signoff/pending with a reason that starts with
 "tool:". The same runs with the extracted core are printed as the row's schematic item.
 
+## Sequencer flow
+
+flow/run.py takes rtl/lacoil_seq.sv through the kit's stock OpenROAD-flow-scripts flow in $FLOW_HOME for
+sky130hd, with flow/config.mk and the constraints in flow/lacoil_seq.sdc. Yosys reads the SystemVerilog
+through its built-in slang front end. The flow works in build/flow, or in the bench's folder when signoff
+runs it, and the script deletes the previous run's results first. After its final report the flow sources
+flow/final_checks.tcl, which writes the worst endpoint of each path group at each corner and the antenna
+count of the routed block to 6_lacoil_checks.rpt. The script adds the router's final DRC count from its
+stage metrics and prints violations, setup_slack_ns and hold_slack_ns, the worst over both corners. A
+missing report or a line it does not understand stops it with a non-zero exit.
+
+| Constraint | Value |
+|---|---|
+| Clock on CLK | 1 MHz |
+| Slow Liberty corner | sky130_fd_sc_hd ss, -40 C, 1.60 V (the ss_cold corner) |
+| Fast Liberty corner | sky130_fd_sc_hd ff, -40 C, 1.95 V (the fastest view at the top logic supply) |
+| Derate | 0.95 early, 1.05 late, on every delay |
+| CMP input delay | 200 ns latest, 0 ns earliest |
+| Output delay | 200 ns latest, 0 ns earliest, 10 fF load |
+| EN | asynchronous, into the two-flop synchroniser, not timed |
+| Repair margin | 0.1 ns for hold |
+
+The routed block holds 41 flip-flops and 353 cells with taps on a die of 90.1 x 90.1 um.
+In the runs of this work, `make flow` on one core and `signoff sim` on two threads, it closed with the
+same figures, no routing DRC and no antenna violation. Parasitics come from OpenRCX at the platform's one
+extraction corner, and both Liberty corners use them.
+
+| Corner | Worst setup slack | Worst hold slack | Hold endpoint |
+|---|---|---|---|
+| slow | 794.89 ns | 0.425 ns | CMP into the NOOSC flop |
+| fast | 798.74 ns | 0.113 ns | CMP into the NOOSC flop |
+
+The whole flow took 2.2 and 2.5 CPU minutes in two runs on one core (NUM_CORES=1, 132 and 150 s wall),
+most of it in the router's pin access and detailed routing. The script uses two threads unless NUM_CORES
+says otherwise.
+
 ## Using it
 
 You need the tools of this machine on PATH: ngspice 45, Icarus Verilog, Magic, Python 3 with NumPy and
-pytest, $PYTHON_EXE with the klayout module, and signoff. signoff is the project's sign-off tool, and the
+pytest, $PYTHON_EXE with the klayout module, and signoff. The flow needs OpenROAD-flow-scripts in $FLOW_HOME,
+with OpenROAD and Yosys, and the kit in $PDK_ROOT. signoff is the project's sign-off tool, and the
 project needs it to judge every row. Its last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed stands in signoff/pending.
 
@@ -155,6 +195,7 @@ OPEN means that everything that failed stands in signoff/pending.
 |---|---|
 | `make sim` | builds the sequencer for d_cosim and runs the wake-up at tt, Q 20; prints wake_us, amp_v, code and iact_ma among the figures |
 | `make layout` | draws the core cell and extracts it (needs PYTHON_EXE with the klayout module, and Magic) |
+| `make flow` | takes the sequencer through the OpenROAD flow in build/flow; prints violations, setup_slack_ns and hold_slack_ns |
 | `make test` | runs the Python tests, then `signoff run` on the configurations in signoff/ side by side, each line prefixed with its configuration's name |
 
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test` and prints signoff/pending.
@@ -188,8 +229,9 @@ was not timed alone.
 |---|---|
 | circuits/ | one block a file, the top level lacoil.spice, the sequencer's simulation view |
 | rtl/, mk/ | the sequencer and its Icarus build |
+| flow/ | the sequencer's OpenROAD flow script, its configuration, constraints and final checks |
 | benches/ | ngspice decks, their post scripts and the phase-noise command bench |
-| lacoil/ | Python measurement code: phase noise, noise tables, waveforms, wake-up figures |
+| lacoil/ | Python measurement code: phase noise, noise tables, waveforms, wake-up figures, flow reports |
 | signoff/ | lacoil.toml, the locked lacoil.limits.toml, pending |
 | crossings/ | the crossings' configuration, run by `make crossings` outside CI |
 | layout/ | the core cell's drawing, its extraction and its picture, run by `make layout` and `make layout-plot` |
