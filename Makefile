@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/seq.mk
 
-.PHONY: all sim seqtb test pytest signoff crossings layout layout-plot model clean
+.PHONY: all sim seqtb test pytest signoff crossings flow layout layout-plot model clean
 
 all: seq layout model
 
@@ -45,6 +45,10 @@ seqtb:
 	$(PYTHON) tb/run.py
 
 test: pytest signoff
+
+# Take the sequencer through the kit's OpenROAD flow in build/flow, outside signoff
+flow:
+	$(PYTHON) flow/run.py
 
 # Run each block's shortest bench at the crossings, outside CI
 CROSSING_BENCHES := dac det sqloop sqstart trefloop trefstart start
