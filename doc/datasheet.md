@@ -1,0 +1,130 @@
+# lacoil datasheet
+
+lacoil is a power-gated Colpitts oscillator macro on SKY130 for the inductance-to-frequency front end of an
+industrial position sensor. It drives an off-die sensor tank (4.7 uH with 330 pF, Q 10 to 40) near 3.35 MHz
+and regulates the tank's amplitude near 0.45 V peak with a 6-bit floating-point tail current. When you raise
+EN, the macro starts the tank at full scale, searches the 64 codes for the lowest one that clears its
+detector's threshold, and asserts READY. FOUT then carries half the tank's frequency to your counter.
+
+The core is a common-drain nfet_01v8_lvt in its own p-well with a MIM divider (C1 250.9 pF, C2 376.4 pF),
+fed by 31 cascoded unit cells of 5 uA whose bias an exponent replica scales by 1, 2, 4 or 8. A peak follower
+and a StrongARM comparator judge the amplitude against VTH, and a resistive-feedback inverter squares the
+oscillation for the counter flop.
+
+## Pins
+
+| Pin | Type | Level | Function |
+|---|---|---|---|
+| VDDA | supply | 1.6 to 2.0 V | analog supply |
+| VDDD | supply | 1.6 to 1.95 V | logic supply, sequencer, code buffers, counter flop |
+| VSS | ground | 0 V | common ground |
+| TANK | analog | TREF +/- 0.6 V regulated | sensor hot end, core gate |
+| TREF | analog out | 1.05 to 1.25 V | sensor cold end, the tank's DC level |
+| IREF | analog in | 10 uA sink | reference current, which your sink pulls out of the macro |
+| VTH | analog in | TREF + 0.45 V | detector threshold |
+| CLK | in | VDDD | 1 MHz, sequencer and comparator |
+| EN | in | VDDD | high runs, low powers down |
+| READY | out | VDDD | the search is done and the code is held |
+| NOOSC | out | VDDD | full scale never cleared the threshold, CODE stays at 63 |
+| CODE[5:0] | out | VDDD | regulated code, exponent CODE[5:4], mantissa CODE[3:0] |
+| FOUT | out | VDDD | counter flop output, half the tank frequency |
+
+Connect the sensor between TANK and TREF. The tail current at code CODE is 5 uA (16 + M) 2^E, where E is
+CODE[5:4] and M is CODE[3:0], so each step is at most 6.25 % of the current over a range of 15.5.
+
+## Sequencing
+
+```
+EN      ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______
+state   OFF |  START   | KICK |TRIAL 1|KICK|TRIAL 2| ... |TRIAL 6|  FINAL  |  READY     | OFF
+CODE    0   |    63    | ...  trial codes of the binary search ...   | lowest clear code  | 0
+DRST    ‾‾‾‾‾‾\____________/‾\_________/‾\______      ______/‾\_______________________/‾‾‾‾‾
+READY   _______________________________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾\_______
+TANK    ____/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\________
+```
+
+The sequencer runs on CLK. After EN rises, it holds the tail at full scale (START) until the comparator reads
+the amplitude clear, which it accepts no earlier than cycle 18 and waits for at most 40 cycles. Each of the six
+trials then settles for 10 cycles at its trial code and decides by the majority of three comparator samples.
+After a failed trial, a kick of 3 cycles at the lowest code that has cleared so far restores the amplitude, so
+that the next trial starts from a realistic state. FINAL settles 12 cycles at the lowest code that cleared, and
+READY rises. The code then holds until EN falls.
+
+| Event | Typical | Limit |
+|---|---|---|
+| EN to READY (amplitude within 10 % of its final value) | 116.5 to 122.5 us | at most 150 us |
+| START, from EN to the first trial | 18 to 40 cycles | |
+| Trial, with kick | 13 to 16 cycles | |
+| FINAL | 12 cycles | |
+
+If full scale never clears the threshold within the 40 cycles of START, NOOSC and READY rise and CODE stays at
+63.
+
+![wake-up at tt, Q 20](wake_waveform.png)
+
+## Electrical characteristics
+
+Every figure below comes from run G, the CI run of the project (`signoff run` on both configurations), unless a
+line names another run. The core is the extracted layout (Magic, capacitance only) in every bench that holds
+it, and the other blocks are schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C) and ff_hot
+(2.0 V, 125 C).
+
+| Parameter | Conditions | Figure | Limit | Worst corner | Source |
+|---|---|---|---|---|---|
+| Wake-up, EN to READY | Q 10 and 40, every corner | 119.5 us (116.5 to 119.5) | at most 150 us | ff_hot, Q 10 | extracted core |
+| Amplitude after the search | Q 10 and 40, every corner | 0.440 V (0.440 to 0.457) | 0.40 to 0.60 V | ff_hot, Q 40 | extracted core |
+| Amplitude under mismatch | tt, Q 20, 5 samples | 0.454 V (0.454 to 0.464) | 0.40 to 0.60 V | tt | extracted core |
+| Phase noise at 10 kHz, estimate | Q 20, every corner | -132.1 dBc/Hz (-134.6 to -132.1) | at most -125 dBc/Hz | ff_hot | extracted core |
+| Pushing, 1.6 to 2.0 V | fixed code, -40, 27 and 125 C | 8.7 ppm (1.5 to 8.7) | at most 500 ppm | ff_hot, 125 C | extracted core |
+| Power-down analog current | 2.0 V, ff, 125 C | 0.171 uA | at most 5 uA | ff_hot | extracted core |
+| Active current | 1.8 V, 27 C, tt, Q 20 | 0.435 mA | at most 1.0 mA | tt | extracted core |
+| Model against transistors | steady amplitude at three codes, Q 20 | 1.79 % (0.86 to 1.79) | at most 10 % | ff_hot | model and extracted core |
+| Count ratio, FOUT against the tank | every corner, Q 10 and 40 | 1.000 | 0.999 to 1.001 | | extracted core |
+| DAC step | 10 mismatch samples a corner | at least 2.31 % | above 0 | ff_hot | schematic |
+| Detector trip amplitude | every corner | 0.440 V (0.440 to 0.452) | 0.43 to 0.51 V | ff_hot | schematic |
+| Tank frequency | Q 10 to 40, every corner | 3.28 to 3.47 MHz | | | extracted core |
+| Second wake-up after 20 us of power-down | tt, Q 20 | 119.5 us, 0.449 V | at most 150 us | tt | extracted core |
+
+The phase noise is an estimate from .noise with the loop opened at the core's gate and the core device at its
+large-signal gm, and flicker upconversion is not counted. The stretch aims of -130 dBc/Hz and 100 ppm are not
+limits. The pushing bench sets VDDA to 1.6 and 2.0 V itself, so the stretch row is printed as not measured.
+The small-signal loop gain at the regulated code runs from 1.26 to 3.14 over the corners and Q values, against
+the 1.3 to 2.0 that keeps the core weakly nonlinear. That row is not met and stands on the project's pending
+list.
+
+## Area
+
+The drawn core cell (core device, divider and tail unit array with its dummies) measures 522 x 891 um
+(464,893 um2), from the lvs check of run G. The other analog blocks are not drawn. From their schematics,
+their devices cover about 0.30 mm2, almost all of it the TREF filter capacitor of 2 nF in lacoil_bias. With a
+factor of 1.5 to 1.8 for wiring and spacing, the macro's analog part is estimated at 0.9 to 1.0 mm2. This is an
+estimate, not a drawn figure. The sequencer routed at
+30 % utilisation on a die of 90 x 90 um in the flow run.
+
+## Power-down and re-enable
+
+When EN is low, every analog block's current is cut, the bias lines are pulled to their off rails, TREF is
+discharged to VSS, the comparator's clock is gated and the code returns to 0. The analog supply then draws
+0.17 uA at 2.0 V, ff, 125 C. Every wake-up therefore starts from the same state. You may drop EN at any time,
+in START, in a trial or after READY. The sequencer returns to OFF at once, and the next rising EN gives a full
+search. After 20 us of power-down inside the first search, the second wake-up took 119.5 us at tt, Q 20.
+
+## Conditions of use
+
+- Keep EN low until VDDD is valid. The sequencer has no reset of its own, and EN low resets it.
+- Hold VTH within 10 mV of TREF + 0.45 V by 15 us after EN rises. The sequencer accepts no comparator sample
+  before cycle 18, and the threshold follower tracks VTH from then on.
+- Sink 10 uA from IREF through a source whose output resistance is that of a mirror or higher.
+- Run CLK at 1 MHz. CLK may stop and restart, and EN may rise on a clock edge.
+- The tank swings beyond its regulated range during START. The trough clamp holds the core's gate oxide
+  within 2.0 V.
+
+## Curves
+
+![final amplitude and code against Q, model](model_amplitude_q.png)
+
+![tail current and amplitude against code, model](dac_transfer.png)
+
+![phase-noise shares at tt, Q 20](phase_noise_shares.png)
+
+![lacoil_core as drawn](core_layout.png)
