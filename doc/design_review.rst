@@ -57,7 +57,7 @@ First review
      - Without the body term the loop gain is low, and one device cannot serve every Q.
      - blocks rows
      - Body tied to SRC; Iu from the corner extremes (5 uA); the amplitude step is measured.
-     - pnoise prints loop_gain and amp_step_pct; see S2 for the high end.
+     - pnoise prints loop_gain and amp_step_pct; see S2 for the high end. dac_unit_current holds Iu within 10 %.
    * - R9
      - In power-down the mirror's diode or the bench's sink draws from VDDA.
      - blocks rows

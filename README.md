@@ -92,6 +92,7 @@ Rows of the project's own:
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
+| dac_unit_current | 4.83 uA (4.83 to 5.06) | 4.5 to 5.5 uA | ss_cold | extracted core | N |
 | det_trip | 0.440 V (0.440 to 0.452) | 0.43 to 0.51 V | ff_hot | schematic | D |
 | tail_compliance | 0.302 V (0.214 to 0.302) | at most 0.35 V | ff_hot | extracted core | D |
 | regulated_loop_gain | 1.26 to 3.14; missed | 1.3 to 2.0 | ss_cold, Q 40 | extracted core | D |
@@ -108,6 +109,28 @@ logic_bench and logic_reset come from `signoff sim signoff/lacoil.toml seqtb` ou
 
 model_fit comes from run M, `signoff sim signoff/lacoil.toml model` at each corner outside CI at the commit
 that added the model bench (doc/model.md); it has not yet run in CI.
+
+dac_unit_current comes from run N, `signoff sim signoff/lacoil.toml model --corner CORNER` at tt, ss_cold and
+ff_hot outside CI at the commit that added the row; it has not yet run in CI. The row holds the unit current
+that the model bench fits to the tail at eight codes within 10 % of its design value of 5 uA, on which the
+tail's range over Q 10 to 40 (design review R8), the regulated codes and the sequencer bench's envelope rest.
+The fitted values were 4.97 uA at tt, 4.83 uA at ss_cold and 5.06 uA at ff_hot.
+
+### Planted circuit faults
+
+signoff applies each planted fault in tests/faults/ to a copy of the project and expects its row to fail there.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| dac_exponent_select.patch | the x4 replica pair is selected from E0 instead of E1, which swaps the currents of exponents 1 and 2 | dac_monotonic |
+| dac_replica_width.patch | the exponent replica's current source has six fingers instead of the core cell's eight | dac_unit_current |
+
+The replica fault moves a figure of the model. Every tail unit then carries about 8/6 of its design current, and the
+DAC stays monotonic. In `signoff sim signoff/lacoil.toml model --corner CORNER` on a copy with the patch
+applied (`patch -p1`), outside CI, the fitted unit current was 6.51 uA at tt, 6.34 uA at ss_cold and 6.61 uA
+at ff_hot, so dac_unit_current missed at every corner. The fit's regulated code fell from 31 to 24 at tt.
+model_fit was still met (2.09 %, 1.84 % and 2.49 %), because the model is fitted to the faulty DAC. The
+fault check of `signoff run` has not run on this fault yet.
 
 Rows not met and parts not built yet are listed in signoff/pending, which CI prints. function misses at
 ff_hot, Q 40 with the extracted core: one FOUT period in the final window lasted one tank cycle (design failure

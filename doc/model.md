@@ -75,3 +75,7 @@ misfit in G is 2.1 to 2.7 %, and the DAC's unit current fits the eight codes wit
 frequency is 0.2 % above the transistors', because C_par is taken from the drive at the tank's nominal
 frequency. The row is printed as met on the schematic, since the DAC, bias and clamp have no layout.
 The CPU minutes are the bench's own count, the Python process and its ngspice and OpenVAF runs on one core.
+
+The fitted unit current, printed as iu_ua, was 4.97 uA at tt, 4.83 uA at ss_cold and 5.06 uA at ff_hot.
+The row dac_unit_current holds it within 4.5 to 5.5 uA, 10 % about its design value of 5 uA, and catches
+the planted replica fault (tests/faults/dac_replica_width.patch), which fits 6.34 to 6.61 uA.
