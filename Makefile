@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/seq.mk
 
-.PHONY: all sim seqtb test pytest signoff crossings layout layout-plot model clean
+.PHONY: all sim seqtb test pytest signoff crossings layout layout-plot model model-sweeps envelope plots clean
 
 all: seq layout model
 
@@ -39,6 +39,45 @@ layout-plot: $(CORE_GDS)
 # Run one wake-up at the typical corner, Q 20, without mismatch samples
 sim: seq layout
 	signoff sim signoff/lacoil.toml wake --corner tt --at q=20 --samples 0
+
+# Fit the model at three corners and sweep it over Q and code, outside CI
+SWEEPS := build/model-sweeps/sweeps.json
+model-sweeps: seq layout model
+	$(PYTHON) benches/model_sweeps.py
+
+$(SWEEPS):
+	$(MAKE) --no-print-directory model-sweeps
+
+# Write the sequencer bench's envelope parameters from the model's fits
+envelope: $(SWEEPS)
+	$(PYTHON) tb/envelope.py
+
+# Draw the datasheet's plots in a venv under build/ that holds matplotlib, outside CI
+# The wake-up and phase-noise runs are made here unless WAKE_DAT or PNOISE_LOG name earlier ones, with
+# WAKE_RUN or PNOISE_RUN naming those runs for the captions.
+PLOT_VENV := build/venv
+WAKE_OUT := build/plots/wake_tt
+PNOISE_OUT := build/plots/pnoise_tt
+WAKE_DAT ?= $(WAKE_OUT)/spec/wake/tt_q_20.0/wake.dat
+PNOISE_LOG ?= $(PNOISE_OUT)/spec/pnoise/tt_q_20/command.log
+WAKE_RUN ?= $$(cat $(WAKE_OUT)/run.txt)
+PNOISE_RUN ?= $$(cat $(PNOISE_OUT)/run.txt)
+
+plots: $(SWEEPS) $(WAKE_DAT) $(PNOISE_LOG) $(PLOT_VENV)/bin/python3
+	$(PLOT_VENV)/bin/python3 doc/plots.py --sweeps $(SWEEPS) --wake $(WAKE_DAT) --wake-run "$(WAKE_RUN)" \
+		--pnoise $(PNOISE_LOG) --pnoise-run "$(PNOISE_RUN)"
+
+$(PLOT_VENV)/bin/python3:
+	$(PYTHON) -m venv --system-site-packages $(PLOT_VENV)
+	$(PLOT_VENV)/bin/python3 -m pip install --quiet matplotlib
+
+$(WAKE_OUT)/spec/wake/tt_q_20.0/wake.dat: | seq layout
+	signoff sim signoff/lacoil.toml wake --corner tt --at q=20 --samples 0 --out $(WAKE_OUT)
+	echo "the run \`signoff sim signoff/lacoil.toml wake --corner tt --at q=20 --samples 0\` at source commit $$(git rev-parse --short HEAD)" > $(WAKE_OUT)/run.txt
+
+$(PNOISE_OUT)/spec/pnoise/tt_q_20/command.log: | layout
+	signoff sim signoff/lacoil_core.toml pnoise --corner tt --out $(PNOISE_OUT)
+	echo "the run \`signoff sim signoff/lacoil_core.toml pnoise --corner tt\` at source commit $$(git rev-parse --short HEAD)" > $(PNOISE_OUT)/run.txt
 
 # Run the sequencer's Icarus testbench around the oscillator's envelope
 seqtb:

@@ -1,5 +1,6 @@
 """Verilog-A model fit and its check against the transistors"""
 
+import json
 import math
 import os
 import resource
@@ -40,6 +41,9 @@ TRANSISTOR_STOP_S = 20e-6
 MODEL_STOP_S = 60e-6
 WINDOW_S = 3e-6
 STEP_S = 4e-9
+
+# Fitted parameters, written into the run folder
+FIT_FILE = "model_fit.json"
 
 # Largest change of the mean peak from one window to the next that counts as settled
 SETTLED_PCT = 0.5
@@ -240,6 +244,11 @@ def main():
                         f"err_{index}_pct": 100 * (amp_m / amp_t - 1), f"model_{index}_mhz": f_m / 1e6,
                         f"tran_{index}_mhz": f_t / 1e6, f"tran_{index}_drift_pct": drift_t})
     figures["cpu_min"] = sum(one.ru_utime + one.ru_stime for one in used) / 60
+
+    # Keep the fitted parameters for the sweeps, in SI units
+    fit = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "gain": core.gain, "vs_ref": core.vs_ref,
+           "exponent": core.exponent, "iu": dac.unit, "cpar": cpar, "c1": C1, "c2": C2}
+    (folder / FIT_FILE).write_text(json.dumps(fit, indent=1) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

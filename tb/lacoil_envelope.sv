@@ -14,42 +14,107 @@ module lacoil_envelope (
     localparam real STEP_NS = 10.0;
     localparam real PI = 3.14159265358979;
 
+    // Describing function table of tanh, D(x) at x = k / DESCRIBING_DENSITY
+    localparam int  DESCRIBING_DENSITY = 16;
+    localparam int  DESCRIBING_POINTS = 512;
+    localparam int  DESCRIBING_PHASES = 256;
+
     // Case under test
     bit    sensor = 1'b1;
     real   q = 20.0;
-    real   critical_current = 1e-3;
-    real   saturation = 0.5;
     real   trip = 0.45;
     real   start_ns = 0.0;
     integer seed = 1;
+
+    // Model fit at the case's corner
+    real unit_current = 5e-6;
+    real core_gain = 0.5;
+    real core_scale = 0.1;
+    real core_exponent = 0.5;
+    real tank_c = 480e-12;
 
     // Tank and detector state
     real amplitude = 0.0;
     real peak = 0.0;
     real enable_time = 0.0;
     real release_time = 0.0;
+    real describing[0:DESCRIBING_POINTS];
+
+    // Tabulate D(x) = (2 / (pi x)) integral over half a cycle of tanh(x sin p) sin p, by the midpoint rule
+    initial begin
+        real x, sum, phase;
+        describing[0] = 1.0;
+        for (int k = 1; k <= DESCRIBING_POINTS; k++) begin
+            x = real'(k) / DESCRIBING_DENSITY;
+            sum = 0.0;
+            for (int i = 0; i < DESCRIBING_PHASES; i++) begin
+                phase = (i + 0.5) * PI / DESCRIBING_PHASES;
+                sum = sum + $tanh(x * $sin(phase)) * $sin(phase);
+            end
+            describing[k] = 2.0 / (PI * x) * sum * PI / DESCRIBING_PHASES;
+        end
+    end
+
+    // Interpolate the table, and take D(x) as proportional to 1/x beyond it
+    function automatic real describing_function(input real x);
+        real position;
+        int k;
+        position = x * DESCRIBING_DENSITY;
+        if (position >= DESCRIBING_POINTS)
+            return describing[DESCRIBING_POINTS] * DESCRIBING_POINTS / position;
+        k = int'($floor(position));
+        return describing[k] + (position - k) * (describing[k + 1] - describing[k]);
+    endfunction
 
     function automatic real tail_current(input logic [5:0] value);
-        return UNIT_CURRENT * (16 + value[3:0]) * (1 << value[5:4]);
+        return unit_current * (16 + value[3:0]) * (1 << value[5:4]);
     endfunction
 
+    function automatic real parallel_resistance();
+        return q * 2.0 * PI * SENSOR_F * SENSOR_L;
+    endfunction
+
+    // Negative conductance of i = g I tanh(v / V_s), V_s = V_ref (I / I_ref)^n, at an amplitude
+    function automatic real conductance(input logic [5:0] value, input real level);
+        real current, scale;
+        current = tail_current(value);
+        scale = core_scale * $pow(current / REFERENCE_CURRENT, core_exponent);
+        return core_gain * current / scale * describing_function(level / scale);
+    endfunction
+
+    // Small-signal loop gain G(0, I) Rp
     function automatic real loop_gain(input logic [5:0] value);
-        return tail_current(value) / critical_current;
+        return conductance(value, 0.0) * parallel_resistance();
     endfunction
 
+    // Amplitude at which G(A, I) Rp = 1, by bisection, limited to the swing
     function automatic real steady_amplitude(input logic [5:0] value);
-        real gain;
-        gain = loop_gain(value);
-        if (!sensor || gain <= 1.0)
+        real rp, low, high, middle;
+        rp = parallel_resistance();
+        if (!sensor || loop_gain(value) <= 1.0)
             return 0.0;
-        return (saturation * $sqrt(gain - 1.0) < SWING_LIMIT) ? saturation * $sqrt(gain - 1.0) : SWING_LIMIT;
+        low = 0.0;
+        high = 4.0 / PI * core_gain * tail_current(value) * rp;
+        repeat (60) begin
+            middle = 0.5 * (low + high);
+            if (conductance(value, middle) * rp > 1.0)
+                low = middle;
+            else
+                high = middle;
+        end
+        middle = 0.5 * (low + high);
+        return middle < SWING_LIMIT ? middle : SWING_LIMIT;
     endfunction
 
-    // Relaxation time near the steady amplitude, Rp C LG / (LG - 1)
+    // Relaxation time near the steady amplitude, 2 Rp C / (-A Rp dG/dA)
     function automatic real relaxation_time_ns(input logic [5:0] value);
-        real gain;
-        gain = loop_gain(value);
-        return 1e9 * q * 2.0 * PI * SENSOR_F * SENSOR_L * TANK_C * gain / (gain - 1.0);
+        real rp, level, slope;
+        rp = parallel_resistance();
+        level = steady_amplitude(value);
+        if (level <= 0.0)
+            return 0.0;
+        slope = (conductance(value, 1.001 * level) - conductance(value, 0.999 * level)) / (0.002 * level);
+        return 1e9 * 2.0 * rp * tank_c / (-level * rp * slope);
     endfunction
 
     function automatic int lowest_clear_code();
@@ -59,34 +124,16 @@ module lacoil_envelope (
         return 64;
     endfunction
 
-    // Fit the envelope to a run's regulated code and amplitude
-    task automatic load_run(input int index);
-        string corner;
-        real run_q, run_amplitude, run_trip, run_start, run_wake;
-        int run_code;
-        run_figures(index, corner, run_q, run_code, run_amplitude, run_trip, run_start, run_wake);
+    // Take a case's corner fit, Q, trip and TREF start-up
+    task automatic load_case(input string corner, input real case_q, input real case_trip, input real case_start_ns);
+        real chip_c;
+        corner_fit(corner, unit_current, core_gain, core_scale, core_exponent, chip_c);
+        tank_c = SENSOR_C + chip_c;
         sensor = 1'b1;
-        q = run_q;
-        critical_current = tail_current(run_code[5:0]) / REGULATED_LOOP_GAIN;
-        saturation = run_amplitude / $sqrt(REGULATED_LOOP_GAIN - 1.0);
-        trip = run_trip;
-        start_ns = run_start;
+        q = case_q;
+        trip = case_trip;
+        start_ns = case_start_ns;
         amplitude = 0.0;
-    endtask
-
-    // Interpolate two runs of one corner on log Q
-    task automatic load_between(input int low, input int high, input real target_q);
-        real low_current, low_saturation, low_q;
-        real weight;
-        load_run(low);
-        low_current = critical_current;
-        low_saturation = saturation;
-        low_q = q;
-        load_run(high);
-        weight = $ln(target_q / low_q) / $ln(q / low_q);
-        critical_current = $exp((1.0 - weight) * $ln(low_current) + weight * $ln(critical_current));
-        saturation = $exp((1.0 - weight) * $ln(low_saturation) + weight * $ln(saturation));
-        q = target_q;
     endtask
 
     // Remove the sensor, so that the tank never grows
@@ -102,19 +149,19 @@ module lacoil_envelope (
     always @(negedge DRST)
         release_time = $realtime;
 
-    // Step the envelope, dA/dt = A (G(A) Rp - 1) / (2 Rp C) with G(A) = G0 / (1 + (A / saturation)^2)
+    // Step the envelope, dA/dt = A (G(A, I) Rp - 1) / (2 Rp C)
     always begin
-        real rp, gain, ratio;
+        real rp, drive;
         #(STEP_NS);
         if (sensor) begin
-            rp = q * 2.0 * PI * SENSOR_F * SENSOR_L;
-            gain = 0.0;
-            if (EN === 1'b1 && !$isunknown(CODE) && $realtime - enable_time >= start_ns)
-                gain = loop_gain(CODE);
-            ratio = amplitude / saturation;
-            if (amplitude < NOISE_AMPLITUDE && gain > 0.0)
-                amplitude = NOISE_AMPLITUDE;
-            amplitude = amplitude + STEP_NS * 1e-9 * amplitude * (gain / (1.0 + ratio * ratio) - 1.0) / (2.0 * rp * TANK_C);
+            rp = parallel_resistance();
+            drive = 0.0;
+            if (EN === 1'b1 && !$isunknown(CODE) && $realtime - enable_time >= start_ns) begin
+                if (amplitude < NOISE_AMPLITUDE)
+                    amplitude = NOISE_AMPLITUDE;
+                drive = conductance(CODE, amplitude) * rp;
+            end
+            amplitude = amplitude + STEP_NS * 1e-9 * amplitude * (drive - 1.0) / (2.0 * rp * tank_c);
             if (amplitude > SWING_LIMIT)
                 amplitude = SWING_LIMIT;
         end

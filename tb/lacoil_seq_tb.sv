@@ -106,25 +106,22 @@ module lacoil_seq_tb;
             trial_clear.push_back(dut.clear);
         end
 
-    // Cases: the run F corners and Q values, and tt at Q 30 between its Q 20 and Q 40 runs
+    // Cases: the corners and Q values of run F, and tt at Q 30 between them
     task automatic load_case(input int index, output string name);
         string corner, run;
-        real q, amplitude, trip, start_ns, wake_ns;
-        int code, expected;
-        if (index == 2) begin
-            envelope.load_between(1, 2, 30.0);
-            name = "tt Q 30";
-            run = "no run, between tt Q 20 and Q 40";
-        end else begin
-            run_figures(index < 2 ? index : index - 1, corner, q, code, amplitude, trip, start_ns, wake_ns);
-            envelope.load_run(index < 2 ? index : index - 1);
-            name = $sformatf("%s Q %0.0f", corner, q);
-            run = $sformatf("run F code %0d, %0.3f V, wake-up %0.1f us", code, amplitude, wake_ns / 1000.0);
-        end
+        real q, trip, start_ns, run_amplitude, run_wake_ns;
+        int run_code, expected;
+        case_figures(index, corner, q, trip, start_ns, run_code, run_amplitude, run_wake_ns);
+        envelope.load_case(corner, q, trip, start_ns);
+        name = $sformatf("%s Q %0.0f", corner, q);
+        if (run_code < 0)
+            run = "no run F figures";
+        else
+            run = $sformatf("run F code %0d, %0.3f V, wake-up %0.1f us", run_code, run_amplitude, run_wake_ns / 1000.0);
         expected = envelope.lowest_clear_code();
-        $display("case %s: %s; lowest clear code %0d at %0.3f V against %0.3f V, relaxation time %0.1f us",
+        $display("case %s: %s; lowest clear code %0d at %0.3f V against %0.3f V, loop gain %0.2f, relaxation time %0.1f us",
                  name, run, expected, envelope.steady_amplitude(expected), envelope.trip,
-                 envelope.relaxation_time_ns(expected) / 1000.0);
+                 envelope.loop_gain(expected), envelope.relaxation_time_ns(expected) / 1000.0);
     endtask
 
     // Raise EN at a delay after a rising clock edge
