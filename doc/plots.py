@@ -10,14 +10,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lacoil import spice, wake  # noqa: E402
+from lacoil import datasheet, wake  # noqa: E402
 
 DOC = ROOT / "doc"
 CAPTIONS = DOC / "plots.md"
 SIZE_IN = (8.0, 4.5)
 DPI = 100
 CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-SHARES = ("drain", "tail", "bias_line", "tank_loss", "gate_resistance", "tref", "clamp")
 ENVELOPE_BINS = 1600
 
 
@@ -81,27 +80,15 @@ def dac_transfer(plt, results, corner="tt"):
     save(plt, figure, "dac_transfer.png")
 
 
-def envelope(t, v, bins):
-    """Lowest and highest v in each of some equal time bins, for drawing a fast signal's envelope."""
-    edges = np.linspace(t[0], t[-1], bins + 1)
-    index = np.clip(np.searchsorted(edges, t, side="right") - 1, 0, bins - 1)
-    low = np.full(bins, np.inf)
-    high = np.full(bins, -np.inf)
-    np.minimum.at(low, index, v)
-    np.maximum.at(high, index, v)
-    filled = np.isfinite(low)
-    return 0.5 * (edges[:-1] + edges[1:])[filled], low[filled], high[filled]
-
-
 def wake_waveform(plt, path):
     print(f"reading {path}", flush=True)
     columns = wake.read_columns(path)
     t = columns["time"] * 1e6
     level = 0.5 * float(np.median(columns["v(vddd)"]))
-    code = sum((columns[f"v(code{bit})"] > level).astype(int) << bit for bit in range(6))
+    code = datasheet.codes([columns[f"v(code{bit})"] for bit in range(6)], level)
     figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=SIZE_IN,
                                                  gridspec_kw={"height_ratios": [3, 2, 1]})
-    middle_t, low, high = envelope(t, columns["v(tank)"], ENVELOPE_BINS)
+    middle_t, low, high = datasheet.envelope(t, columns["v(tank)"], ENVELOPE_BINS)
     top.fill_between(middle_t, low, high, color="tab:blue", lw=0, label="TANK")
     top.plot(t[::50], columns["v(tref)"][::50], color="k", lw=0.8, label="TREF")
     top.set_ylabel("V")
@@ -119,25 +106,18 @@ def wake_waveform(plt, path):
     top.set_title("Wake-up at tt, Q 20, whole circuit", fontsize=10)
     save(plt, figure, "wake_waveform.png")
     ready = t[np.flatnonzero(columns["v(ready)"] > level)]
-    return {"final_code": int(code[-1]), "ready_us": float(ready[0]) if ready.size else None}
-
-
-def read_shares(path):
-    """Each source's share of the phase noise in dB against the tank loss, from the pnoise bench's log."""
-    found = spice.values(Path(path).read_text())
-    missing = [name for name in SHARES if f"share_{name}_db" not in found]
-    if missing:
-        raise ValueError(f"{path} holds no share of {', '.join(missing)}")
-    return {name: found[f"share_{name}_db"] for name in SHARES}, found.get("pn10k_dbc")
+    enable = t[np.flatnonzero(columns["v(en)"] > level)]
+    if not ready.size or not enable.size:
+        raise ValueError(f"{path}: EN or READY never rises")
+    return {"final_code": int(code[-1]), "ready_us": float(ready[0]), "enable_us": float(enable[0])}
 
 
 def phase_noise_shares(plt, path):
-    shares, total = read_shares(path)
-    power = {name: 10 ** (value / 10) for name, value in shares.items()}
-    whole = sum(power.values())
-    names = sorted(shares, key=lambda name: power[name])
+    shares, total = datasheet.read_shares(Path(path).read_text())
+    percent = datasheet.share_percent(shares)
+    names = sorted(shares, key=lambda name: percent[name])
     figure, axes = plt.subplots(figsize=SIZE_IN)
-    bars = axes.barh([name.replace("_", " ") for name in names], [100 * power[name] / whole for name in names],
+    bars = axes.barh([name.replace("_", " ") for name in names], [percent[name] for name in names],
                      color="tab:blue")
     for bar, name in zip(bars, names):
         axes.text(bar.get_width() + 0.5, bar.get_y() + bar.get_height() / 2, f"{shares[name]:+.1f} dB",
@@ -147,7 +127,7 @@ def phase_noise_shares(plt, path):
     axes.grid(alpha=0.3, axis="x")
     axes.set_title(f"Phase-noise sources at tt, Q 20, 10 kHz offset ({total:.1f} dBc/Hz in all)", fontsize=10)
     save(plt, figure, "phase_noise_shares.png")
-    return {name: 100 * power[name] / whole for name in names}
+    return percent
 
 
 def write_captions(results, arguments, wake_figures, shares):
@@ -181,7 +161,8 @@ def write_captions(results, arguments, wake_figures, shares):
         "",
         f"TANK, TREF, CODE, EN and READY from one whole-circuit wake-up at tt, Q 20, from {arguments.wake_run}. "
         "The core is the extracted layout and the other blocks are schematics, with the sequencer cosimulated. "
-        f"READY rises at {wake_figures['ready_us']:.1f} us with code {wake_figures['final_code']}. TANK is drawn "
+        f"EN rises at {wake_figures['enable_us']:.1f} us and READY at {wake_figures['ready_us']:.1f} us, with code "
+        f"{wake_figures['final_code']}. TANK is drawn "
         "as the band between its lowest and highest value in each of 1600 time bins.",
         "",
         "## Phase-noise sources",
