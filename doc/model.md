@@ -59,6 +59,16 @@ and clamp, with the extracted core. lacoil/model.py holds the fitting code.
 amp_err_pct is the largest absolute difference of the model's amplitude from the transistors' over the
 three codes. The bench also prints the fitted parameters, the fit's misfit, each code's two amplitudes and
 frequencies, and its own CPU time. Any failed simulation, fit or settling check makes it exit non-zero.
+When it passes, it writes the fitted g, V_ref, n, I_u, C_par, C1, C2 and the corner's name, in SI units, to
+model_fit.json in its run folder.
+
+## Uses of the fit
+
+`make model-sweeps` (benches/model_sweeps.py) runs this bench and the det bench at tt, ss_cold and ff_hot,
+then runs the compiled model at every Q from 10 to 40 in steps of 2 through the sequencer's search, and at
+all 64 codes at Q 20. It writes the tables to the model sweeps (doc/model_sweeps.md), which also give the
+sweep's CPU time. `make envelope` (tb/envelope.py) writes the sequencer bench's envelope parameters from the
+same fits, and `make plots` draws the search's results and the DAC transfer (doc/plots.md).
 
 ## Results
 
