@@ -14,6 +14,9 @@ The core's p-well sits in a deep n-well on VDDA. A trough clamp, an NMOS from TR
 replica holds near 0.3 V above VSS, keeps the core's gate oxide within 2.0 V while START drives the tank at full
 scale.
 
+The datasheet (doc/datasheet.md) is the user guide: pins, sequencing, electrical characteristics, area,
+power-down and the conditions of use. The Verilog-A model is described in doc/model.md.
+
 ## Block diagram
 
 ```
