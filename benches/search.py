@@ -66,8 +66,9 @@ FIRST_GUESS_V = 0.47
 # Trial timing in one run, with CLK rising at every whole microsecond
 # DRST rises at the wait and is high for one cycle. The comparator evaluates on the third, fourth and fifth
 # rising edges after it rises, so the first counted evaluation comes 2 us after the release, as in the
-# sequencer. A wait that ends unsettled is retried once with 4 us and once with 8 us.
-WAITS = (2e-6, 4e-6, 8e-6)
+# sequencer. A wait that ends unsettled is retried with 4, 8 and 16 us, since an envelope at Q 40 and a loop
+# gain near 1.5 relaxes with a time constant of several microseconds.
+WAITS = (2e-6, 4e-6, 8e-6, 16e-6)
 LOGIC_DELAY = 1e-9
 EDGE = 2e-9
 EVALUATIONS = (3e-6, 4e-6, 5e-6)
@@ -81,9 +82,11 @@ SAMPLE_LEAD = 10e-9
 # stop. An envelope that lies below 0.35 V, or above 0.60 V, and is projected to stay there is settled for
 # its verdict, because the detector's trip lies within 0.43 to 0.51 V at every corner and the comparator's
 # offset and TREF's ripple add less than 50 mV under mismatch.
+# Group means scatter by up to about 1 mV around a flat envelope, so steps within that count as flat.
 CYCLES = 7
 TOLERANCE_V = 2e-3
 RESOLUTION_V = 0.1e-3
+SCATTER_V = 1e-3
 BAND_LOW_V = 0.35
 BAND_HIGH_V = 0.60
 # Trials within 30 mV may read in either order, because PK droops by about 30 mV between crests and each
@@ -157,7 +160,7 @@ class Bench:
         samples = np.interp([wait + evaluation + CYCLE - SAMPLE_LEAD for evaluation in EVALUATIONS],
                             t, columns["v(cmp)"])
         clear = search.majority(samples, self.logic)
-        trace = search.envelope(times, peaks, KICK_DELAY + GAIN_STOP, CYCLES, RESOLUTION_V)
+        trace = search.envelope(times, peaks, KICK_DELAY + GAIN_STOP, CYCLES, RESOLUTION_V, SCATTER_V)
         return clear, trace, samples
 
     def measure(self, code, strict):

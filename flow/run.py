@@ -70,6 +70,11 @@ def main():
     # Run OpenROAD on two threads unless NUM_CORES is set
     environment = dict(os.environ)
     environment.setdefault("NUM_CORES", "2")
+
+    # Drop the calling make's job server. The flow's synthesis rule names two targets without grouping
+    # them, so under a parallel make two Yosys runs share one folder and garble each other's files.
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL"):
+        environment.pop(name, None)
     print(f"flow: {DESIGN} on {PLATFORM} in {work}, {environment['NUM_CORES']} threads", flush=True)
 
     # Run the stages

@@ -44,13 +44,15 @@ class Envelope:
         return self.final - self.level
 
 
-def envelope(peak_times, peaks, start, cycles, resolution):
+def envelope(peak_times, peaks, start, cycles, resolution, scatter=0.0):
     """Level and projected steady value of an envelope, from its last three groups of whole cycles.
 
     Only peaks after start count. The groups hold equal numbers of consecutive cycle peaks, so that they
     span equal times, and the steps between their means form a geometric series for an exponential
     approach. A series that does not shrink projects to infinity in the direction of its last step. Steps
     smaller than resolution count as flat, so that the scatter of single peaks does not read as a trend.
+    Two steps that both lie within scatter count as flat too, because the group means scatter that much
+    around a flat envelope, and the ratio of such steps says nothing about a trend.
     """
     peak_times = np.asarray(peak_times, dtype=float)
     peaks = np.asarray(peaks, dtype=float)
@@ -58,8 +60,8 @@ def envelope(peak_times, peaks, start, cycles, resolution):
         raise ValueError("peak times and peaks must be one-dimensional and of equal length")
     if not (np.all(np.isfinite(peak_times)) and np.all(np.isfinite(peaks))):
         raise ValueError("a peak or its time is not a number")
-    if not isinstance(cycles, (int, np.integer)) or cycles < 1 or not resolution >= 0:
-        raise ValueError("cycles must be a positive whole number and the resolution not negative")
+    if not isinstance(cycles, (int, np.integer)) or cycles < 1 or not resolution >= 0 or not scatter >= 0:
+        raise ValueError("cycles must be a positive whole number, the resolution and scatter not negative")
 
     # Average each group
     later = peaks[peak_times > start]
@@ -69,7 +71,7 @@ def envelope(peak_times, peaks, start, cycles, resolution):
 
     # Sum the remaining steps
     before, after = second - first, last - second
-    if abs(after) <= resolution:
+    if abs(after) <= resolution or max(abs(before), abs(after)) <= scatter:
         final = last
     elif abs(after) < abs(before):
         ratio = after / before

@@ -155,3 +155,26 @@ def test_predict_interpolates_the_square_of_the_amplitude():
     assert predicted == pytest.approx(amplitudes[29], rel=1e-9)
     assert search.predict(29, {31: 0.48}, 0.47) == 0.48
     assert search.predict(29, {}, 0.47) == 0.47
+
+
+def test_envelope_with_scattered_group_means_counts_as_flat():
+    times = np.arange(0.15e-6, 8e-6, 0.3e-6)
+    means = (0.5475, 0.5480, 0.5486)
+    peaks = np.full(times.size, 0.548)
+    for group, mean in enumerate(means):
+        peaks[times.size - 21 + 7 * group:times.size - 14 + 7 * group] = mean
+    strict = search.envelope(times, peaks, 1e-6, 7, 1e-4)
+    loose = search.envelope(times, peaks, 1e-6, 7, 1e-4, scatter=1e-3)
+    print(f"steps of 0.5 and 0.6 mV project to {strict.final} V alone and {loose.final:.4f} V within the scatter")
+    assert strict.final == math.inf
+    assert loose.final == pytest.approx(0.5486)
+
+    # Keep projecting steps beyond the scatter
+    growing = search.envelope(times, 0.1 * np.exp(times / 3e-6), 1e-6, 7, 1e-4, scatter=1e-3)
+    times, peaks = exponential(0.47, 0.52, 2.5e-6)
+    settling = search.envelope(times, peaks, 1e-6, 7, 1e-4, scatter=1e-3)
+    print(f"growing envelope projects to {growing.final}, settling one to {settling.final:.6f} V")
+    assert growing.final == math.inf
+    assert settling.final == pytest.approx(0.47, abs=1e-6)
+    with pytest.raises(ValueError):
+        search.envelope(times, peaks, 1e-6, 7, 1e-4, scatter=-1e-3)

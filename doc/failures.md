@@ -293,3 +293,23 @@ failed at some points of 12 of the 30 samples. ngspice then fell back to a trans
 returned tail currents that gave steps of -58 to -2384 %. The DAC bench is back on the default dynamic stepping.
 The compliance sweep, now a bench of its own at the three corners without mismatch, keeps the ladder, which
 gave the same compliance as the default stepping at tt and ff_hot.
+
+## Search bench stopped on flat envelopes
+With the exponent and M3 groups (above), the search bench stopped at tt, Q 40 and ff_hot, Q 40 on envelopes
+whose group means moved by about 1 mV without a trend. The projection took any pair of steps that did not
+shrink as a growing envelope, and the longest wait of 8 us was short for a loop gain near 1.5 at Q 28 to 40.
+The bench now counts two steps within 1 mV as flat whatever their ratio, and retries an unsettled trial once
+more with a wait of 16 us. The unit tests hold a made-up flat envelope with steps of 0.5 and 0.6 mV, which the
+old test projected to infinity. The groups were not adopted, so the stopped cases were not rerun. With the fixed
+device, `signoff sim signoff/lacoil.toml search --corner tt` (5 samples, extracted core) took the same trials
+as before the change in four samples. In the fifth, code 29 read not clear on a comparator decision of one
+sample in three, and the search ended at code 30. The amplitudes were 0.440 to 0.462 V, against 0.440 to
+0.457 V before the change on the same netlist.
+
+## Flow bench under a parallel make
+In the first CI run with the flow bench, synthesis stopped on a garbled mem.json, and the flow log held every
+Yosys line twice. `make test` runs the two configurations with `make -j`, and the flow script's make inherited
+the job server through MAKEFLAGS. The stock flow's synthesis rule names 1_2_yosys.v and 1_2_yosys.sdc as two
+targets of one recipe without grouping them, so the inner make ran that recipe twice at once in one folder.
+With MAKEFLAGS=-j2 set by hand, the old script failed in the same way. flow/run.py now removes MAKEFLAGS, MFLAGS
+and MAKELEVEL from the flow's environment, and the same test closed with the figures of a plain run.
