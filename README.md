@@ -63,98 +63,101 @@ as in power-down.
 
 ## Results
 
-Every figure below comes from run D, the CI run (`.ci/run`, `signoff run` on both configurations) of this work
-in a fresh clone with an empty HOME. In every bench that holds the core, the core is the extracted
-layout (Magic, capacitance only) and the other blocks are schematics, so signoff prints these rows as "met on
-the schematic". Ranges give the lowest and highest value over the corners, Q values, temperatures or samples
-that the row asks for.
+Every figure below comes from run H, the CI run of commit 7d30041 (`.ci/run`, `signoff run` on both
+configurations) in a fresh clone with an empty HOME. In every bench that holds the core, the core is the
+extracted layout (Magic, capacitance only) and the other blocks are schematics, so signoff prints these rows
+as "met on the schematic". Ranges give the lowest and highest value over the corners, Q values, temperatures
+or samples that the row asks for.
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| wakeup | 119.5 us (116.5 to 119.5) | at most 150 us | ff_hot, Q 10 | extracted core | D |
-| amplitude | 0.440 V (0.440 to 0.457) | 0.40 to 0.60 V | ff_hot, Q 40 | extracted core | D |
-| amplitude_mismatch | 0.442 V (0.442 to 0.463), 5 samples | 0.40 to 0.60 V | tt, Q 20 | extracted core | D |
-| phase_noise (estimate) | -132.1 dBc/Hz (-134.6 to -132.1) | at most -125 | ff_hot | extracted core | D |
-| phase_noise_stretch (estimate) | -132.1 dBc/Hz | at most -130 | ff_hot | extracted core | D |
-| pushing | 11.0 ppm (0.8 to 11.0) | at most 500 ppm | ff_hot, 125 C | extracted core | D |
-| pushing_stretch | not measured, see below | at most 100 ppm | | | D |
-| powerdown_current | 0.171 uA | at most 5 uA | ff_hot | extracted core | D |
-| active_current | 0.435 mA | at most 1.0 mA | tt, Q 20 | extracted core | D |
-| model_fit | 1.79 % (0.86 to 1.79) | at most 10 % | ff_hot, Q 20 | extracted core | M |
-| function_typical | 1.000 | 0.999 to 1.001 | tt, Q 20 | extracted core | D |
-| function | 1.0667 at ff_hot, Q 40, 1.000 elsewhere; missed | 0.999 to 1.001 | ff_hot, Q 40 | extracted core | D |
-| dac_monotonic | 2.34 % (2.34 to 3.34), 10 samples | at least 0 | tt | schematic | D |
-| squarer_stability | 56.0 deg (56.0 to 65.2) | at least 45 deg | tt | schematic | D |
-| squarer_startup | 2.86 us (1.94 to 2.86) | at most 10 us | ss_cold | schematic | D |
-| tref_stability | 79.6 deg (79.6 to 84.1) | at least 45 deg | tt | schematic | D |
-| tref_startup | 7.44 us (5.89 to 7.44) | at most 10 us | ss_cold | schematic | D |
-| logic_bench, logic_reset | 0 failed checks of 261, 0 unknown outputs | 0 | | envelope from the model's fit | see below |
-| flow_violations | 0 | 0 | | routed sequencer | sim |
-| flow_setup_slack | 794.89 ns (794.89 to 798.74) | at least 0 ns | slow Liberty | routed sequencer | sim |
-| flow_hold_slack | 0.113 ns (0.113 to 0.425) | at least 0 ns | fast Liberty | routed sequencer | sim |
+| wakeup | 119.5 us (116.5 to 119.5) | at most 150 us | ff_hot, Q 10 | extracted core | H |
+| amplitude | 0.440 V (0.440 to 0.457) | 0.40 to 0.60 V | ff_hot, Q 40 | extracted core | H |
+| amplitude_mismatch | 0.443 V (0.443 to 0.462), 5 samples | 0.40 to 0.60 V | tt, Q 20 | extracted core | H |
+| phase_noise (estimate) | -132.1 dBc/Hz (-134.6 to -132.1) | at most -125 dBc/Hz | ff_hot | extracted core | H |
+| phase_noise_stretch (estimate) | -132.1 dBc/Hz | at most -130 dBc/Hz | ff_hot | extracted core | H |
+| pushing | 9.7 ppm (2.3 to 9.7) | at most 500 ppm | ff_hot, 125 C | extracted core | H |
+| pushing_stretch | not measured, see below | at most 100 ppm | | | H |
+| powerdown_current | 0.171 uA | at most 5 uA | ff_hot | extracted core | H |
+| active_current | 0.435 mA | at most 1.0 mA | tt, Q 20 | extracted core | H |
+| model_fit | 1.79 % (0.86 to 1.79) | at most 10 % | ff_hot, Q 20 | model and extracted core | H |
+| function_typical | 1.000 | 0.999 to 1.001 | tt, Q 20 | extracted core | H |
+| function | 1.000 at every corner | 0.999 to 1.001 | | extracted core | H |
+| dac_monotonic | 2.27 % (2.27 to 3.36), 10 samples a corner | at least 0 | ff_hot | extracted core | H |
+| squarer_stability | 56.0 deg (56.0 to 65.2) | at least 45 deg | tt | schematic | H |
+| squarer_startup | 2.86 us (1.94 to 2.86) | at most 10 us | ss_cold | schematic | H |
+| tref_stability | 79.6 deg (79.6 to 84.1) | at least 45 deg | tt | schematic | H |
+| tref_startup | 7.44 us (5.89 to 7.44) | at most 10 us | ss_cold | schematic | H |
+| logic_bench | 0 failed checks of 261 | 0 | | RTL, envelope from the model's fit | H |
+| logic_reset | 0 unknown outputs | 0 | | RTL | H |
+| flow_violations | 0 | 0 | | routed sequencer | H |
+| flow_setup_slack | 794.89 ns | at least 0 ns | slow Liberty | routed sequencer | H |
+| flow_hold_slack | 0.113 ns | at least 0 ns | fast Liberty | routed sequencer | H |
 
 Rows of the project's own:
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| dac_unit_current | 4.83 uA (4.83 to 5.06) | 4.5 to 5.5 uA | ss_cold | extracted core | N |
-| det_trip | 0.440 V (0.440 to 0.452) | 0.43 to 0.51 V | ff_hot | schematic | D |
-| tail_compliance | 0.302 V (0.214 to 0.302) | at most 0.35 V | ff_hot | extracted core | D |
-| regulated_loop_gain | 1.26 to 3.14; missed | 1.3 to 2.0 | ss_cold, Q 40 | extracted core | D |
-| start_gate_stress | 1.950 V (1.549 to 1.950) | at most 2.0 V | ff_hot, Q 40 | extracted core | D |
-| start_pwell_forward | -0.203 V (-1.002 to -0.203) | at most 0.3 V | ss_cold, Q 40 | extracted core | D |
-| clamp_gate_stress | 1.950 V (1.549 to 1.950) | at most 2.0 V | ff_hot, Q 40 | extracted core | D |
-| clamp_pwell_forward | -0.192 V (-1.050 to -0.192) | at most 0.3 V | ss_cold, Q 40 | extracted core | D |
-| rewake_wakeup, rewake_amplitude | 119.5 us, 0.449 V | at most 150 us; 0.40 to 0.60 V | tt, Q 20 | extracted core | D |
+| rewake_wakeup, rewake_amplitude | 119.5 us, 0.449 V | at most 150 us; 0.40 to 0.60 V | tt, Q 20 | extracted core | H |
+| dac_unit_current | 4.83 uA (4.83 to 5.06) | 4.5 to 5.5 uA | ss_cold | extracted core | H |
+| det_trip | 0.440 V (0.440 to 0.452) | 0.43 to 0.51 V | ff_hot | schematic | H |
+| tail_compliance | 0.302 V (0.214 to 0.302) | at most 0.35 V | ff_hot | extracted core | H |
+| regulated_loop_gain | 1.26 to 3.14; missed | 1.3 to 2.0 | ss_cold, Q 40 | extracted core | H |
+| start_gate_stress | 1.950 V (1.549 to 1.950) | at most 2.0 V | ff_hot, Q 40 | extracted core | H |
+| start_pwell_forward | -0.203 V (-1.002 to -0.203) | at most 0.3 V | ss_cold, Q 40 | extracted core | H |
+| clamp_gate_stress | 1.950 V (1.549 to 1.950) | at most 2.0 V | ff_hot, Q 10 | extracted core | H |
+| clamp_pwell_forward | -0.192 V (-1.050 to -0.192) | at most 0.3 V | ss_cold, Q 40 | extracted core | H |
 
-The flow rows marked sim come from `signoff sim signoff/lacoil.toml flow` on this machine, outside CI.
-CI has not run the flow bench yet. The drawn core's own configuration (signoff/lacoil_core.toml) passed DRC, LVS and extraction in run D, and
-its fault is caught by lvs. Its phase-noise row stands open for the tool reason given under "Drawn core".
+The drawn core's own configuration (signoff/lacoil_core.toml) passed DRC, LVS (527 devices and 11 ports) and
+extraction in run H, and lvs caught its planted fault. Its phase-noise row stands open for the tool reason
+given under "Drawn core". The datasheet (doc/datasheet.md) gives the same figures with their conditions.
 
-logic_bench and logic_reset come from `signoff sim signoff/lacoil.toml seqtb` outside CI, not from run D.
+### Planted faults
 
-model_fit comes from run M, `signoff sim signoff/lacoil.toml model` at each corner outside CI at the commit
-that added the model bench (doc/model.md); it has not yet run in CI.
-
-dac_unit_current comes from run N, `signoff sim signoff/lacoil.toml model --corner CORNER` at tt, ss_cold and
-ff_hot outside CI at the commit that added the row; it has not yet run in CI. The row holds the unit current
-that the model bench fits to the tail at eight codes within 10 % of its design value of 5 uA, on which the
-tail's range over Q 10 to 40 (design review R8), the regulated codes and the sequencer bench's envelope rest.
-The fitted values were 4.97 uA at tt, 4.83 uA at ss_cold and 5.06 uA at ff_hot.
-
-### Planted circuit faults
-
-signoff applies each planted fault in tests/faults/ to a copy of the project and expects its row to fail there.
+signoff applies each planted fault in tests/faults/ to a copy of the project and expects its row or check to
+fail there. All four were caught in run H.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | dac_exponent_select.patch | the x4 replica pair is selected from E0 instead of E1, which swaps the currents of exponents 1 and 2 | dac_monotonic |
 | dac_replica_width.patch | the exponent replica's current source has six fingers instead of the core cell's eight | dac_unit_current |
+| kick_full_scale.patch | the sequencer kicks at full scale after a failed trial instead of at the lowest code cleared so far | logic_bench |
+| unit_switch_line.patch | one unit cell of the group of 8 is wired to the line of the group of 4 in layout/core.py | lvs of lacoil_core |
 
 The replica fault moves a figure of the model. Every tail unit then carries about 8/6 of its design current, and the
 DAC stays monotonic. In `signoff sim signoff/lacoil.toml model --corner CORNER` on a copy with the patch
 applied (`patch -p1`), outside CI, the fitted unit current was 6.51 uA at tt, 6.34 uA at ss_cold and 6.61 uA
 at ff_hot, so dac_unit_current missed at every corner. The fit's regulated code fell from 31 to 24 at tt.
-model_fit was still met (2.09 %, 1.84 % and 2.49 %), because the model is fitted to the faulty DAC. The
-fault check of `signoff run` has not run on this fault yet.
+model_fit was still met (2.09 %, 1.84 % and 2.49 %), because the model is fitted to the faulty DAC.
 
-Rows not met and parts not built yet are listed in signoff/pending, which CI prints. function misses at
-ff_hot, Q 40 with the extracted core: one FOUT period in the final window lasted one tank cycle (design failure
-notes, "Counter slip at ff_hot, Q 40 with the extracted core"). regulated_loop_gain misses after three recorded
-attempts. The phase noise is an estimate from .noise with the loop opened at the gate, the core device's drain
-noise scaled to its large-signal gm (divided by the regulated loop gain). Flicker upconversion is not counted.
+### Open rows
+
+signoff/pending lists what is not met, and CI prints it. regulated_loop_gain misses after three recorded
+attempts (design failure notes, "Regulated loop gain with finger groups" and "Regulated loop gain with
+exponent and M3 groups"). The drawn core's phase-noise row stands open with a reason that starts with "tool:".
+The phase noise is an estimate from .noise with the loop opened at the gate, the core device's drain noise
+scaled to its large-signal gm (divided by the regulated loop gain). Flicker upconversion is not counted.
 pushing_stretch is printed as not measured, because the push deck sets VDDA to 1.6 and 2.0 V itself and never
 uses the corner's supply.
 
 ### Tail headroom
 
-The wake-up deck printed the tail's margin, V_DS less V_DSAT of the always-on unit's current source and
-cascode at the SRC trough, while it still probed the schematic core. In the CI run of commit 3c82bdc
-(schematic) the least margin was 23 mV at tt, Q 10, 36 mV at tt, Q 20, 39 mV at tt, Q 40, 49 mV at ss_cold,
-Q 10, 47 mV at ss_cold, Q 40, 32 mV at ff_hot, Q 40 and -25 mV at ff_hot, Q 10, where the tail leaves
-saturation for part of each cycle at the trough. The extracted core's devices cannot be probed, so the deck
-now prints src_min_v, the lowest SRC. In run D it was 0.310 to 0.552 V, against the full-scale compliance
-of 0.214 to 0.302 V from the compliance bench.
+The extracted core's devices cannot be probed, so the wake-up deck prints src_min_v, the lowest SRC, and the
+compliance bench gives the SRC at which the full-scale tail falls 1 % (row tail_compliance). The margin below
+is the difference, taken at full-scale compliance although the regulated tail is smaller, so it understates
+the true margin. Figures are from run H.
+
+| Corner | Compliance | Q 10 | Q 20 | Q 40 |
+|---|---|---|---|---|
+| tt | 0.250 V | 0.310 V, margin 60 mV | 0.436 V, margin 186 mV | 0.505 V, margin 255 mV |
+| ss_cold | 0.214 V | 0.334 V, margin 120 mV | | 0.505 V, margin 291 mV |
+| ff_hot | 0.302 V | 0.312 V, margin 11 mV | | 0.552 V, margin 250 mV |
+
+The least margin is 11 mV at ff_hot, Q 10, where the regulated code 51 carries 61 % of the full-scale
+current. While the deck still probed the schematic core (CI run of commit 3c82bdc), the always-on unit's
+own V_DS less V_DSAT at the trough was 49 mV at ss_cold, Q 10 and -25 mV at ff_hot, Q 10, where the tail left
+saturation for part of each cycle. In run H the wake-up at ff_hot, Q 10 ended at 0.450 V with a count ratio
+of 1.
 
 ## Sequencer testbench
 
@@ -196,11 +199,13 @@ gate resistor above. C1 and C2 are 345 MIM units of 30 x 30 um in 15 columns of 
 so that both share a centroid. The 31 active tail unit cells and one dummy at the centre form a 4 x 8 array
 in a point-symmetric pattern, and a ring of 28 dummies surrounds it, 60 cells in 6 rows of 10.
 
-layout/extract.py extracts the cell in Magic, capacitance only, and merges parallel fingers of equal size
-into one device with m, which keeps the core at the schematic's 181 transistors. signoff matches that
-netlist against the schematic and simulates it in every bench of both configurations. The cell measures
-522 x 855 um (446,519 um2, from lvs in the run below). Its wiring adds 12.7 pF, the largest part 3.4 pF from
-SRC to TREF, under 1 % of C2.
+The dummy cells have every terminal on VSS, in the layout and in the schematic (lacoil_core_dummy), so that
+no node of theirs floats in simulation. layout/extract.py extracts the cell in Magic, capacitance only, merges
+parallel fingers of equal size into one device with m, and drops the transistors whose four terminals are one
+net, which are the dummies'. The simulated core then holds 94 transistors, 345 MIM units and the gate resistor.
+signoff matches the drawn cell against the schematic (527 devices and 11 ports in run H) and simulates the
+extracted netlist in every bench of both configurations. The cell measures 522 x 891 um (464,893 um2, from
+run H). Its wiring adds 12.7 pF, the largest part 3.4 pF from SRC to TREF, under 1 % of C2.
 
 signoff/lacoil_core.toml holds the drawn core's one row, the phase-noise estimate with the extracted core,
 and the planted layout fault (one cell of the group of 8 wired to M2's line), which lvs catches. signoff
@@ -267,28 +272,31 @@ OPEN means that everything that failed stands in signoff/pending.
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test` and prints signoff/pending.
 `make crossings` runs the blocks' shortest benches at the crossings outside CI (doc/crossings.md).
 
-Run D, the CI run of this work in a fresh clone with an empty HOME, ended SIGNOFF OPEN on both
-configurations with every failure on the pending list. It took 41.5 minutes on 8 cores and 194 CPU minutes.
-That is inside the 200 CPU minutes but over the 30-minute aim, so on 2 cores it would take about 100 minutes.
-signoff starts the tt, Q 20 wake-up and rewake late in its order, and rewake alone ran 18.7 minutes there.
+Run H, the CI run of commit 7d30041 in a fresh clone with an empty HOME, ended SIGNOFF OPEN on both
+configurations with every failure on the pending list. It took 26.2 minutes on 8 cores and 132 CPU minutes
+(`/usr/bin/time` around `.ci/run`, builds, layout, Python tests, both sign-offs and the four planted faults
+included), inside the 30 minutes and the 200 CPU minutes of the budget. On 2 cores the same work would take
+at least 66 minutes. The whole-circuit decks set the wall time: the seven wake-ups start first and rewake
+starts about 13 minutes in, after the benches of the specification's rows.
 
-| Deck | Minutes a run on one core, tt | Wall minutes a run in run D |
-|---|---|---|
-| wake (extracted core) | 14.0 | 12.6 to 14.4 |
-| rewake (extracted core) | not measured alone | 18.7 |
-| push, three temperatures | 6.0 (schematic core) | 1.3 to 2.2 a temperature |
-| pnoise (extracted core) | 2.2 | |
-| model (extracted core) | 1.0 (0.9 at ff_hot, 1.1 at ss_cold) | |
-| search | 1.2 (schematic core) | |
-| dac, one sample at ff_hot (extracted core) | 0.5 | |
-| compliance | 0.7 (schematic core) | |
-| det, pd, start | 0.5, 0.7, 0.4 (schematic core) | |
-| sqloop, sqstart, trefloop, trefstart | under 0.1 each | |
+| Deck | Aim on one core | Minutes alone on one core, tt | Wall minutes a run in run H |
+|---|---|---|---|
+| wake | 10 | 7.7 | 8.8 to 10.0 |
+| rewake | 12 | 9.6 | 10.2 |
+| push, one temperature | 2 | | 1.0 to 1.4 |
+| pnoise | 2 | | 1.2 to 1.5 |
+| search, one sample | 2 | | 0.8 to 1.7 |
+| model, seqtb and flow together | 15 CPU minutes | | model 0.6 to 0.7 a corner, seqtb under 0.1, flow 1.5 (1.9 CPU minutes) |
+| compliance, pd, dac, det, start | 1 | | 0.9, 0.5, 0.6, 0.3, 0.3 at most |
+| sqloop, sqstart, trefloop, trefstart | 1 | | under 0.1 each |
 
-The one-core minutes are CPU minutes of single runs made outside CI on this machine. Those marked
-schematic core were made before the core's layout key was set. The wall minutes come from the run folders'
-file times, with 8 runs sharing 8 cores. The wake deck is over its aim of 10 minutes on one core and rewake
-was not timed alone.
+The one-core minutes of wake and rewake are user and system time of `signoff sim signoff/lacoil.toml wake
+--corner tt --at q=20 --samples 0 -j 1` and of the same for rewake, run side by side on this machine with
+nothing else running, at commit 7d30041. Both print the same figures as run H. The wall minutes come from
+the run folders' file times, with up to 8 runs sharing 8 cores, so they bound the single-run time from
+above. The other decks were not timed alone at this commit. The aims are those of the plan's CI budget
+(lacoil architecture, "Budgets"), which gives the model, the sequencer bench and the flow 15 CPU minutes
+together.
 
 ## Layout of the repository
 

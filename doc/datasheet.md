@@ -64,27 +64,35 @@ If full scale never clears the threshold within the 40 cycles of START, NOOSC an
 
 ## Electrical characteristics
 
-Every figure below comes from run G, the CI run of the project (`signoff run` on both configurations), unless a
-line names another run. The core is the extracted layout (Magic, capacitance only) in every bench that holds
-it, and the other blocks are schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C) and ff_hot
-(2.0 V, 125 C).
+Every figure below comes from run H, the CI run of commit 7d30041 (`signoff run` on both configurations in a
+fresh clone), unless a line names another run. The core is the extracted layout (Magic, capacitance only) in
+every bench that holds it, and the other blocks are schematics. The corners are tt (1.8 V, 27 C), ss_cold
+(1.6 V, -40 C) and ff_hot (2.0 V, 125 C). The last column names the row of the specification.
 
-| Parameter | Conditions | Figure | Limit | Worst corner | Source |
-|---|---|---|---|---|---|
-| Wake-up, EN to READY | Q 10 and 40, every corner | 119.5 us (116.5 to 119.5) | at most 150 us | ff_hot, Q 10 | extracted core |
-| Amplitude after the search | Q 10 and 40, every corner | 0.440 V (0.440 to 0.457) | 0.40 to 0.60 V | ff_hot, Q 40 | extracted core |
-| Amplitude under mismatch | tt, Q 20, 5 samples | 0.454 V (0.454 to 0.464) | 0.40 to 0.60 V | tt | extracted core |
-| Phase noise at 10 kHz, estimate | Q 20, every corner | -132.1 dBc/Hz (-134.6 to -132.1) | at most -125 dBc/Hz | ff_hot | extracted core |
-| Pushing, 1.6 to 2.0 V | fixed code, -40, 27 and 125 C | 8.7 ppm (1.5 to 8.7) | at most 500 ppm | ff_hot, 125 C | extracted core |
-| Power-down analog current | 2.0 V, ff, 125 C | 0.171 uA | at most 5 uA | ff_hot | extracted core |
-| Active current | 1.8 V, 27 C, tt, Q 20 | 0.435 mA | at most 1.0 mA | tt | extracted core |
-| Model against transistors | steady amplitude at three codes, Q 20 | 1.79 % (0.86 to 1.79) | at most 10 % | ff_hot | model and extracted core |
-| Count ratio, FOUT against the tank | every corner, Q 10 and 40 | 1.000 | 0.999 to 1.001 | | extracted core |
-| DAC step | 10 mismatch samples a corner | at least 2.31 % | above 0 | ff_hot | schematic |
-| Detector trip amplitude | every corner | 0.440 V (0.440 to 0.452) | 0.43 to 0.51 V | ff_hot | schematic |
-| Tank frequency | Q 10 to 40, every corner | 3.28 to 3.47 MHz | | | extracted core |
-| Second wake-up after 20 us of power-down | tt, Q 20 | 119.5 us, 0.449 V | at most 150 us | tt | extracted core |
+| Parameter | Conditions | Figure | Limit | Worst corner | Source | Row |
+|---|---|---|---|---|---|---|
+| Wake-up, EN to READY | Q 10 and 40, every corner | 119.5 us (116.5 to 119.5) | at most 150 us | ff_hot, Q 10 | extracted core | wakeup |
+| Amplitude after the search | Q 10 and 40, every corner | 0.440 V (0.440 to 0.457) | 0.40 to 0.60 V | ff_hot, Q 40 | extracted core | amplitude |
+| Amplitude under mismatch | tt, Q 20, 5 samples | 0.443 V (0.443 to 0.462) | 0.40 to 0.60 V | tt | extracted core | amplitude_mismatch |
+| Phase noise at 10 kHz, estimate | Q 20, every corner | -132.1 dBc/Hz (-134.6 to -132.1) | at most -125 dBc/Hz, aim -130 | ff_hot | extracted core | phase_noise, phase_noise_stretch |
+| Pushing, 1.6 to 2.0 V | fixed code, -40, 27 and 125 C | 9.7 ppm (2.3 to 9.7) | at most 500 ppm, aim 100 | ff_hot, 125 C | extracted core | pushing, pushing_stretch |
+| Power-down analog current | EN low | 0.171 uA | at most 5 uA | ff_hot | extracted core | powerdown_current |
+| Active current | tt, Q 20 | 0.435 mA | at most 1.0 mA | tt | extracted core | active_current |
+| Model against transistors | steady amplitude at three codes, Q 20 | 1.79 % (0.86 to 1.79) | at most 10 % | ff_hot | model and extracted core | model_fit |
+| Count ratio, FOUT against the tank | tt, Q 20, and Q 10 and 40 at every corner | 1.000 | 0.999 to 1.001 | | extracted core | function_typical, function |
+| Smallest DAC step | 10 mismatch samples a corner | 2.27 % (2.27 to 3.36) | above 0 | ff_hot | extracted core | dac_monotonic |
+| Squarer loop phase margin | every corner | 56.0 deg (56.0 to 65.2) | at least 45 deg | tt | schematic | squarer_stability |
+| Squarer start-up | every corner | 2.86 us (1.94 to 2.86) | at most 10 us | ss_cold | schematic | squarer_startup |
+| TREF loop phase margin | every corner | 79.6 deg (79.6 to 84.1) | at least 45 deg | tt | schematic | tref_stability |
+| TREF start-up | every corner | 7.44 us (5.89 to 7.44) | at most 10 us | ss_cold | schematic | tref_startup |
+| Sequencer bench | Q 10 to 40, power-down, clock and enable cases | 0 failed checks of 261 | 0 | | RTL | logic_bench |
+| Sequencer reset | EN unknown, then low | 0 unknown outputs | 0 | | RTL | logic_reset |
+| Routed sequencer | slow and fast Liberty, 5 % derate | 0 violations, setup slack 794.89 ns, hold slack 0.113 ns | 0, at least 0 ns | fast Liberty for hold | routed sequencer | flow_violations, flow_setup_slack, flow_hold_slack |
+| Detector trip amplitude | every corner | 0.440 V (0.440 to 0.452) | 0.43 to 0.51 V | ff_hot | schematic | det_trip |
+| Tank frequency | Q 10 to 40, every corner | 3.28 to 3.47 MHz | | | extracted core | |
+| Second wake-up after 20 us of power-down | tt, Q 20 | 119.5 us, 0.449 V | at most 150 us | tt | extracted core | rewake_wakeup, rewake_amplitude |
 
+The detector trip and the second wake-up are rows of the project's own, and the tank frequency has no row.
 The phase noise is an estimate from .noise with the loop opened at the core's gate and the core device at its
 large-signal gm, and flicker upconversion is not counted. The stretch aims of -130 dBc/Hz and 100 ppm are not
 limits. The pushing bench sets VDDA to 1.6 and 2.0 V itself, so the stretch row is printed as not measured.
@@ -94,12 +102,12 @@ list.
 
 ## Area
 
-The drawn core cell (core device, divider and tail unit array with its dummies) measures 522 x 891 um
-(464,893 um2), from the lvs check of run G. The other analog blocks are not drawn. From their schematics,
-their devices cover about 0.30 mm2, almost all of it the TREF filter capacitor of 2 nF in lacoil_bias. With a
-factor of 1.5 to 1.8 for wiring and spacing, the macro's analog part is estimated at 0.9 to 1.0 mm2. This is an
-estimate, not a drawn figure. The sequencer routed at
-30 % utilisation on a die of 90 x 90 um in the flow run.
+The drawn core cell (core device, divider and tail unit array with its dummies) measures 522 x 891 um (464,893
+um2), from the lvs check of run H. The other analog blocks are not drawn. From their schematics, their devices
+cover about 0.30 mm2, almost all of it the TREF filter capacitor of 2 nF in lacoil_bias. With a factor of 1.5
+to 1.8 for wiring and spacing, the macro's analog part is estimated at 0.9 to 1.0 mm2. This is an estimate,
+not a drawn figure. The flow sizes the sequencer's die for 30 % utilisation. In the flow bench of run H it
+routed on a die of 90.1 x 90.1 um, with its cells at 37 % of the core area after repair.
 
 ## Power-down and re-enable
 
