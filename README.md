@@ -56,10 +56,10 @@ themselves (push, search) drive the analog level directly.
 | CODE[5:0] | out | VDDD | regulated code, exponent CODE[5:4], mantissa CODE[3:0] |
 | FOUT | out | VDDD | counter flop output, half the tank frequency |
 
-During START the tank swings beyond its regulated range. The trough clamp holds TANK's trough at 0.058 V or
-more at the signed-off corners, and the crest reaches 2.61 V at most (start bench, Q 40, schematic, at the
-signed-off corners and the crossings). Before TREF rises, TANK rests at VSS, so the supply itself stands across the core's gate and drain,
-as in power-down.
+During START the tank swings beyond its regulated range. Its crest reaches 2.63 V at most (start bench,
+ss_cold, Q 40, run H), and the trough clamp keeps the core's gate oxide within 2.0 V (start_gate_stress,
+1.950 V at most). Before TREF rises, TANK rests at VSS, so the supply itself stands across the core's gate
+and drain, as in power-down.
 
 ## Results
 
@@ -125,10 +125,11 @@ fail there. All four were caught in run H.
 | unit_switch_line.patch | one unit cell of the group of 8 is wired to the line of the group of 4 in layout/core.py | lvs of lacoil_core |
 
 The replica fault moves a figure of the model. Every tail unit then carries about 8/6 of its design current, and the
-DAC stays monotonic. In `signoff sim signoff/lacoil.toml model --corner CORNER` on a copy with the patch
-applied (`patch -p1`), outside CI, the fitted unit current was 6.51 uA at tt, 6.34 uA at ss_cold and 6.61 uA
-at ff_hot, so dac_unit_current missed at every corner. The fit's regulated code fell from 31 to 24 at tt.
-model_fit was still met (2.09 %, 1.84 % and 2.49 %), because the model is fitted to the faulty DAC.
+DAC stays monotonic. In run H's fault check the fitted unit current was 6.34 to 6.61 uA, so dac_unit_current
+missed at every corner. In `signoff sim signoff/lacoil.toml model --corner CORNER` on a copy with the patch
+applied (`patch -p1`), outside CI, the fit's regulated code fell from 31 to 24 at tt, and model_fit was still
+met (2.09 %, 1.84 % and 2.49 %), because the model is fitted to the faulty DAC. The sequencer fault failed
+42 of the bench's checks in run H, and the DAC select fault gave a smallest step of -74 %.
 
 ### Open rows
 

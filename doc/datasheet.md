@@ -62,6 +62,9 @@ If full scale never clears the threshold within the 40 cycles of START, NOOSC an
 
 ![wake-up at tt, Q 20](wake_waveform.png)
 
+TANK, CODE and READY of a wake-up at tt, Q 20, in run H (extracted core, other blocks schematic).
+READY rises 122.5 us after EN with code 30.
+
 ## Electrical characteristics
 
 Every figure below comes from run H, the CI run of commit 7d30041 (`signoff run` on both configurations in a
@@ -131,8 +134,19 @@ search. After 20 us of power-down inside the first search, the second wake-up to
 
 ![final amplitude and code against Q, model](model_amplitude_q.png)
 
+Final amplitude and code of the search against Q, from the model fitted to the extracted core at each
+corner (`make model-sweeps` at commit d5c0b56, doc/model_sweeps.md).
+
 ![tail current and amplitude against code, model](dac_transfer.png)
+
+Fitted tail current and the model's steady amplitude at every code at tt, Q 20, from the same run. The
+model has no swing limit, so the high codes' amplitudes exceed what the circuit reaches.
 
 ![phase-noise shares at tt, Q 20](phase_noise_shares.png)
 
+Each noise source's share of the phase-noise estimate at tt, Q 20, 10 kHz offset, from the pnoise bench of
+the drawn core's configuration in run H (extracted core, DAC, bias and clamp schematic).
+
 ![lacoil_core as drawn](core_layout.png)
+
+The drawn core cell, rendered by layout/plot.py from the GDS that layout/core.py draws.

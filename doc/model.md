@@ -73,6 +73,7 @@ same fits, and `make plots` draws the search's results and the DAC transfer (doc
 ## Results
 
 From `signoff sim signoff/lacoil.toml model --corner CORNER` at each corner, outside CI, extracted core.
+CI run H, the CI run of commit 7d30041, gave the same amp_err_pct and unit currents.
 
 | Corner | amp_err_pct | Codes | Transistors | Model | g | V_ref | n | C_par | CPU |
 |---|---|---|---|---|---|---|---|---|---|
