@@ -278,26 +278,30 @@ configurations with every failure on the pending list. It took 26.2 minutes on 8
 (`/usr/bin/time` around `.ci/run`, builds, layout, Python tests, both sign-offs and the four planted faults
 included), inside the 30 minutes and the 200 CPU minutes of the budget. On 2 cores the same work would take
 at least 66 minutes. The whole-circuit decks set the wall time: the seven wake-ups start first and rewake
-starts about 13 minutes in, after the benches of the specification's rows.
+starts about 12 minutes in, after the benches of the specification's rows.
 
-| Deck | Aim on one core | Minutes alone on one core, tt | Wall minutes a run in run H |
+| Deck | Aim on one core | CPU minutes a run on one core | Wall minutes a run in run H |
 |---|---|---|---|
 | wake | 10 | 7.7 | 8.8 to 10.0 |
 | rewake | 12 | 9.6 | 10.2 |
-| push, one temperature | 2 | | 1.0 to 1.4 |
-| pnoise | 2 | | 1.2 to 1.5 |
-| search, one sample | 2 | | 0.8 to 1.7 |
-| model, seqtb and flow together | 15 CPU minutes | | model 0.6 to 0.7 a corner, seqtb under 0.1, flow 1.5 (1.9 CPU minutes) |
-| compliance, pd, dac, det, start | 1 | | 0.9, 0.5, 0.6, 0.3, 0.3 at most |
-| sqloop, sqstart, trefloop, trefstart | 1 | | under 0.1 each |
+| push, one temperature | 2 | 1.03 | 1.0 to 1.4 |
+| pnoise, one Q | 2 | 1.37 | 1.2 to 1.5 |
+| search, one sample | 2 | 0.91 | 0.8 to 1.7 |
+| model, seqtb and flow | 15 together | 0.79, 0.09 and 1.9 | 0.6 to 0.7, 0.1 and 1.5 |
+| compliance | 1 | 0.66 | 0.3 to 0.9 |
+| pd (ff_hot) | 1 | 0.63 | 0.5 |
+| dac, one sample | 1 | 0.27 | 0.1 to 0.6 |
+| start, one Q | 1 | 0.33 | 0.2 to 0.3 |
+| det | 1 | 0.25 | 0.2 to 0.3 |
+| sqloop, sqstart, trefloop, trefstart | 1 | under 0.05 each | under 0.1 each |
 
-The one-core minutes of wake and rewake are user and system time of `signoff sim signoff/lacoil.toml wake
---corner tt --at q=20 --samples 0 -j 1` and of the same for rewake, run side by side on this machine with
-nothing else running, at commit 7d30041. Both print the same figures as run H. The wall minutes come from
-the run folders' file times, with up to 8 runs sharing 8 cores, so they bound the single-run time from
-above. The other decks were not timed alone at this commit. The aims are those of the plan's CI budget
-(lacoil architecture, "Budgets"), which gives the model, the sequencer bench and the flow 15 CPU minutes
-together.
+The CPU minutes are user and system time of `signoff sim signoff/lacoil.toml BENCH --corner tt -j 1` (pd at
+ff_hot, wake at Q 20 without samples), divided by the bench's runs, with the sources of run H on this machine, and
+include signoff's own work. wake and rewake ran side by side with nothing else running. The other benches ran
+side by side with one thread each, at most 8 on 8 cores. The wake and rewake runs printed the same figures as
+run H. The flow's CPU minutes are its own count in run H. The wall minutes come from run H's run folders'
+file times, with up to 8 runs sharing 8 cores. The aims are those of the plan's CI budget (lacoil
+architecture, "Budgets"), which gives the model, the sequencer bench and the flow 15 CPU minutes together.
 
 ## Layout of the repository
 
