@@ -152,16 +152,17 @@ Review of revision 2
    * - T3
      - A PMOS upper clamp with its n-well on TANK forward-biases on every negative half cycle.
      - degrades
-     - No PMOS clamp is built. The trough clamp alone bounds the crest (tank_max_v 1.79 to 2.58 V on the start
-       bench).
+     - No PMOS clamp is built. The trough clamp alone bounds the crest (tank_max_v 1.80 to 2.63 V on the start
+       bench in CI run H, extracted core).
      - start bench prints tank_max_v; amplitude rows at Q 40.
    * - T4
      - Exponent groups alone may not fit the loop-gain window, and the width doubles within one code at an
        exponent boundary.
      - blocks a row
-     - Open. Two recorded attempts (design failure notes, "Regulated loop gain with finger groups") either
-       missed the window or met it with an amplitude step at the boundary that leaves the 0.40 to 0.60 V window
-       near Q 13. The fixed core device stays; the half-width groups are the third attempt.
+     - Open after three recorded attempts (design failure notes, "Regulated loop gain with finger groups" and
+       "Regulated loop gain with exponent and M3 groups"). They either missed the window or met it and broke the
+       amplitude window, at an exponent boundary near Q 13 or through the slower envelope at Q 40. The fixed
+       core device stays, at loop gains of 1.26 to 3.14 in CI run H.
      - regulated_loop_gain at Q 10, 20 and 40, every corner, listed as pending.
    * - T5
      - The CI budget counted push at 4 minutes while it ran the whole search, and left out builds and layout.
@@ -169,4 +170,5 @@ Review of revision 2
      - push holds a fixed code (29, the tt, Q 20 regulated code) with the tank kicked near its amplitude; the
        mismatch row runs on the search bench; the wake-up decks stop 6 us after READY; rewake's power-down falls
        inside the first search.
-     - CI wall and CPU time and each deck's minutes in the README.
+     - CI wall and CPU time and each deck's minutes in the README. CI run H took 26.2 minutes on 8 cores and
+       132 CPU minutes.
