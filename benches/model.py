@@ -51,27 +51,7 @@ SETTLED_PCT = 0.5
 
 def blocks(header, netlist, bits):
     """Core, DAC, bias and clamp with supplies, reference sink and code lines."""
-    lines = [
-        f".include {header}",
-        f".include {netlist}",
-        "Vdda vdda 0 {vdd}",
-        "Vddd vddd 0 {vddd}",
-        "Iref_set vdda iref_gate 10u",
-        "XMref_diode iref_gate iref_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "XMref_sink iref iref_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "Ven en 0 {vddd}",
-        "Xbias iref en ib_dac ib_det ib_sq ib_cl tref ena ena_b vdda vddd 0 lacoil_bias",
-        "Xdac ib_dac m4 m5 ena vb_cs vb_cas vdda 0 lacoil_dac",
-        "Xcore tank src tref vb_cs vb_cas m0 m1 m2 m3 vdda 0 lacoil_core",
-        "Xclamp tank tref ib_cl ena ena_b vdda 0 lacoil_clamp",
-        "XMload_det ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "XMload_sq ib_sq ib_sq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-    ]
-    return "\n".join(lines + bits) + "\n"
-
-
-def fixed_code(code):
-    return [f"Vm{i} m{i} 0 {{{(code >> i) & 1}*vddd}}" for i in range(6)]
+    return spice.blocks(header, netlist) + "\n".join(bits) + "\n"
 
 
 def swept_code():
@@ -124,7 +104,7 @@ class Bench:
             points += [time + (1e-12 if index else 0), amplitude, time + length * period, amplitude]
             time += length * period
         pwl = ", ".join(f"{value:.6g}" if i % 2 else f"{value:.9e}" for i, value in enumerate(points))
-        deck = f"* lacoil core driven at code {code}\n" + blocks(self.header, self.netlist, fixed_code(code)) + (
+        deck = f"* lacoil core driven at code {code}\n" + blocks(self.header, self.netlist, spice.code_lines(code)) + (
             f"Vsense tank drive 0\nBdrive drive tref v = pwl(time, {pwl}) * sin({2 * math.pi * frequency:.9e}*time)\n"
             ".control\nset wr_singlescale\nset wr_vecnames\nsave v(tank) v(tref) i(vsense)\n"
             f"tran {STEP_S} {time:.9e} 0 {STEP_S}\nwrdata drive_{code}.dat v(tank) v(tref) i(vsense)\n.endc\n.end\n")
@@ -146,7 +126,7 @@ class Bench:
     def oscillate(self, code, start_v):
         """Steady amplitude and frequency of the transistors at a code, kicked near the predicted amplitude."""
         kick = start_v * (TANK_C + C1 * C2 / (C1 + C2)) / KICK_WIDTH_S
-        deck = f"* lacoil core oscillating at code {code}\n" + blocks(self.header, self.netlist, fixed_code(code)) + (
+        deck = f"* lacoil core oscillating at code {code}\n" + blocks(self.header, self.netlist, spice.code_lines(code)) + (
             f"Ls tank tref {INDUCTANCE}\nCs tank tref {TANK_C}\nRp tank tref {self.rp}\n"
             f"Ikick tref tank pulse(0 {kick:.6g} {KICK_S} 1n 1n {KICK_WIDTH_S - 1e-9} 1)\n"
             ".control\nset wr_singlescale\nset wr_vecnames\nsave v(tank) v(tref)\n"

@@ -112,26 +112,8 @@ def open_gate(text, resistor):
 
 
 def circuit(header, netlist, q, code):
-    bits = [(code >> i) & 1 for i in range(6)]
-    lines = [
-        f"* lacoil core at code {code}, Q {q}",
-        f".include {header}",
-        f".include {netlist}",
-        "Vdda vdda 0 {vdd}",
-        "Vddd vddd 0 {vddd}",
-        "Iref_set vdda iref_gate 10u",
-        "XMref_diode iref_gate iref_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "XMref_sink iref iref_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "Ven en 0 {vddd}",
-        "Xbias iref en ib_dac ib_det ib_sq ib_cl tref ena ena_b vdda vddd 0 lacoil_bias",
-        "Xdac ib_dac m4 m5 ena vb_cs vb_cas vdda 0 lacoil_dac",
-        "Xcore tank src tref vb_cs vb_cas m0 m1 m2 m3 vdda 0 lacoil_core",
-        "Xclamp tank tref ib_cl ena ena_b vdda 0 lacoil_clamp",
-        "XMload_det ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "XMload_sq ib_sq ib_sq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-    ]
-    lines += [f"Vm{i} m{i} 0 {{{bit}*vddd}}" for i, bit in enumerate(bits)]
-    return "\n".join(lines) + "\n"
+    return (f"* lacoil core at code {code}, Q {q}\n" + spice.blocks(header, netlist)
+            + "\n".join(spice.code_lines(code)) + "\n")
 
 
 def sensor(q):

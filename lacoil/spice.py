@@ -12,6 +12,22 @@ set ngbehavior=hsa
 """
 FATAL = ("error", "timestep too small", "singular matrix", "aborted")
 
+# Core, DAC, bias and clamp with supplies, a mirror sink for IREF and the unused bias lines' loads
+BLOCKS = """\
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Iref_set vdda iref_gate 10u
+XMref_diode iref_gate iref_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMref_sink iref iref_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Ven en 0 {vddd}
+Xbias iref en ib_dac ib_det ib_sq ib_cl tref ena ena_b vdda vddd 0 lacoil_bias
+Xdac ib_dac m4 m5 ena vb_cs vb_cas vdda 0 lacoil_dac
+Xcore tank src tref vb_cs vb_cas m0 m1 m2 m3 vdda 0 lacoil_core
+Xclamp tank tref ib_cl ena ena_b vdda 0 lacoil_clamp
+XMload_det ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload_sq ib_sq ib_sq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+"""
+
 
 def run(deck, folder, name, timeout=1800, init=()):
     """Run one deck in batch mode in folder and return its log; raise on any failure it reports.
@@ -49,3 +65,13 @@ def values(log):
         except (ValueError, IndexError):
             continue
     return found
+
+
+def blocks(header, netlist):
+    """The analog blocks that drive the tank, with the sign-off's header and netlist included."""
+    return f".include {header}\n.include {netlist}\n" + BLOCKS
+
+
+def code_lines(code):
+    """Sources that hold the code lines m0 to m5 at a fixed code."""
+    return [f"Vm{i} m{i} 0 {{{(code >> i) & 1}*vddd}}" for i in range(6)]
