@@ -55,7 +55,8 @@ def tidy(text, ports):
     for line in text.splitlines():
         words = line.split()
         # Drop the dummies, whose every terminal is on VSS. They carry no current and no charge, and the 87
-        # of them cost a quarter of every whole-circuit run. The lvs check drops them on both sides too.
+        # of them cost a quarter of every whole-circuit run. The lvs check extracts the layout itself and
+        # still matches them against the schematic's dummies.
         if words and shorted(words):
             continue
         if words and words[0].lower() == ".subckt":
