@@ -12,15 +12,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lacoil import model, spice, wake, waveform  # noqa: E402
+from lacoil import model, spice, sweeps, wake, waveform  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model" / "lacoil.va"
 
-INDUCTANCE = 4.7e-6
-TANK_C = 330e-12
-Q_FREQUENCY = 4.04e6
 C1, C2 = 250.9e-12, 376.4e-12
+DIVIDER_C = C1 * C2 / (C1 + C2)
 TRIP_V = 0.47
 
 # Tail codes and drive amplitudes of the core fit, and the codes above the regulated one that are checked
@@ -34,19 +32,11 @@ LEAD_CYCLES = 6
 HOLD_CYCLES = 10
 READ_CYCLES = 6
 
-# Oscillation runs: kick to the predicted amplitude, run, and average the peaks of the last window
-KICK_S = 0.5e-6
-KICK_WIDTH_S = 20e-9
+# Transistor runs: kicked as the model runs are, but shorter
 TRANSISTOR_STOP_S = 20e-6
-MODEL_STOP_S = 60e-6
-WINDOW_S = 3e-6
-STEP_S = 4e-9
 
 # Fitted parameters, written into the run folder
 FIT_FILE = "model_fit.json"
-
-# Largest change of the mean peak from one window to the next that counts as settled
-SETTLED_PCT = 0.5
 
 
 def blocks(header, netlist, bits):
@@ -65,7 +55,7 @@ def swept_code():
 class Bench:
     def __init__(self, folder, header, netlist, q):
         self.folder, self.header, self.netlist, self.q = folder, header, netlist, q
-        self.rp = q * 2 * math.pi * Q_FREQUENCY * INDUCTANCE
+        self.rp = sweeps.parallel_resistance(q)
         self.osdi = folder / "lacoil.osdi"
 
     def compile(self):
@@ -107,7 +97,7 @@ class Bench:
         deck = f"* lacoil core driven at code {code}\n" + blocks(self.header, self.netlist, spice.code_lines(code)) + (
             f"Vsense tank drive 0\nBdrive drive tref v = pwl(time, {pwl}) * sin({2 * math.pi * frequency:.9e}*time)\n"
             ".control\nset wr_singlescale\nset wr_vecnames\nsave v(tank) v(tref) i(vsense)\n"
-            f"tran {STEP_S} {time:.9e} 0 {STEP_S}\nwrdata drive_{code}.dat v(tank) v(tref) i(vsense)\n.endc\n.end\n")
+            f"tran {sweeps.STEP_S} {time:.9e} 0 {sweeps.STEP_S}\nwrdata drive_{code}.dat v(tank) v(tref) i(vsense)\n.endc\n.end\n")
         spice.run(deck, self.folder, f"drive_{code}")
         columns = wake.read_columns(self.folder / f"drive_{code}.dat")
         t, v = columns["time"], columns["v(tank)"] - columns["v(tref)"]
@@ -125,46 +115,43 @@ class Bench:
 
     def oscillate(self, code, start_v):
         """Steady amplitude and frequency of the transistors at a code, kicked near the predicted amplitude."""
-        kick = start_v * (TANK_C + C1 * C2 / (C1 + C2)) / KICK_WIDTH_S
+        kick = kick_current(start_v)
         deck = f"* lacoil core oscillating at code {code}\n" + blocks(self.header, self.netlist, spice.code_lines(code)) + (
-            f"Ls tank tref {INDUCTANCE}\nCs tank tref {TANK_C}\nRp tank tref {self.rp}\n"
-            f"Ikick tref tank pulse(0 {kick:.6g} {KICK_S} 1n 1n {KICK_WIDTH_S - 1e-9} 1)\n"
+            f"Ls tank tref {sweeps.INDUCTANCE}\nCs tank tref {sweeps.TANK_C}\nRp tank tref {self.rp}\n"
+            f"Ikick tref tank pulse(0 {kick:.6g} {sweeps.KICK_S} 1n 1n {sweeps.KICK_WIDTH_S - 1e-9} 1)\n"
             ".control\nset wr_singlescale\nset wr_vecnames\nsave v(tank) v(tref)\n"
-            f"tran {STEP_S} {TRANSISTOR_STOP_S} 0 {STEP_S}\nwrdata osc_{code}.dat v(tank) v(tref)\n.endc\n.end\n")
+            f"tran {sweeps.STEP_S} {TRANSISTOR_STOP_S} 0 {sweeps.STEP_S}\nwrdata osc_{code}.dat v(tank) v(tref)\n.endc\n.end\n")
         spice.run(deck, self.folder, f"osc_{code}")
         columns = wake.read_columns(self.folder / f"osc_{code}.dat")
         return settled(columns["time"], columns["v(tank)"], columns["v(tref)"], TRANSISTOR_STOP_S, f"code {code}")
 
     def model_runs(self, card, codes, starts):
         """Steady amplitudes and frequencies of the model at the codes, each instance with its own tank."""
-        lines = [f"* lacoil model at codes {', '.join(map(str, codes))}", card]
-        for index, (code, start) in enumerate(zip(codes, starts)):
-            kick = start * (TANK_C + C1 * C2 / (C1 + C2)) / KICK_WIDTH_S
-            lines += [f"N{index} tank{index} 0 lacoil_fit code={code}",
-                      f"Ikick{index} 0 tank{index} pulse(0 {kick:.6g} {KICK_S} 1n 1n {KICK_WIDTH_S - 1e-9} 1)"]
-        nodes = " ".join(f"v(tank{index})" for index in range(len(codes)))
-        lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP_S} {MODEL_STOP_S} 0 {STEP_S}",
-                  f"wrdata model.dat {nodes}", ".endc", ".end"]
-        spice.run("\n".join(lines) + "\n", self.folder, "model", init=[f"osdi {self.osdi}"])
+        kicks = [(code, kick_current(start)) for code, start in zip(codes, starts)]
+        deck = sweeps.model_deck(f"* lacoil model at codes {', '.join(map(str, codes))}", card, kicks, "model")
+        spice.run(deck, self.folder, "model", init=[f"osdi {self.osdi}"])
         columns = wake.read_columns(self.folder / "model.dat")
         zero = np.zeros_like(columns["time"])
-        return [settled(columns["time"], columns[f"v(tank{index})"], zero, MODEL_STOP_S, f"model at code {code}")
+        return [settled(columns["time"], columns[f"v(tank{index})"], zero, sweeps.STOP_S, f"model at code {code}")
                 for index, code in enumerate(codes)]
+
+
+def kick_current(amplitude):
+    """Current of the kick pulse that charges the sensor and the divider to an amplitude."""
+    return amplitude * (sweeps.TANK_C + DIVIDER_C) / sweeps.KICK_WIDTH_S
 
 
 def settled(t, tank, tref, stop, name):
     """Mean peak over the last window, with its change from the window before, and the frequency there."""
     times, peaks = waveform.cycle_peaks(t, tank, tref)
-    last = times > stop - WINDOW_S
-    before = (times > stop - 2 * WINDOW_S) & ~last
-    if not last.any() or not before.any():
-        raise RuntimeError(f"{name}: no oscillation in the last {2 * WINDOW_S * 1e6:.0f} us")
-    amplitude, earlier = float(peaks[last].mean()), float(peaks[before].mean())
-    frequency = waveform.frequency(t, tank, tref, start=stop - WINDOW_S)
-    drift = 100 * (amplitude / earlier - 1)
-    print(f"{name}: amplitude {amplitude:.4f} V ({drift:+.2f} % over the last {WINDOW_S * 1e6:.0f} us), "
+    try:
+        amplitude, drift = sweeps.steady_from_peaks(times, peaks, stop, sweeps.WINDOW_S)
+    except ValueError as error:
+        raise RuntimeError(f"{name}: no oscillation to measure: {error}") from None
+    frequency = waveform.frequency(t, tank, tref, start=stop - sweeps.WINDOW_S)
+    print(f"{name}: amplitude {amplitude:.4f} V ({drift:+.2f} % over the last {sweeps.WINDOW_S * 1e6:.0f} us), "
           f"frequency {frequency / 1e6:.4f} MHz", flush=True)
-    if abs(drift) > SETTLED_PCT:
+    if abs(drift) > sweeps.SETTLED_PCT:
         raise RuntimeError(f"{name}: the amplitude moved {drift:+.2f} % over the last window and has not settled")
     return amplitude, frequency, drift
 
@@ -180,7 +167,7 @@ def main():
     print(f"DAC: unit {dac.unit * 1e6:.3f} uA, worst misfit {dac.worst_pct:.2f} %", flush=True)
 
     # Fit the core's G(A, I) and the capacitance at TANK from sine drives near the tank's frequency
-    drive_frequency = 1 / (2 * math.pi * math.sqrt(INDUCTANCE * (TANK_C + C1 * C2 / (C1 + C2))))
+    drive_frequency = 1 / (2 * math.pi * math.sqrt(sweeps.INDUCTANCE * (sweeps.TANK_C + DIVIDER_C)))
     currents, amplitudes, conductances, capacitances = [], [], [], []
     for code in FIT_CODES:
         for amplitude, conductance, capacitance in bench.drive(code, drive_frequency):
@@ -204,14 +191,13 @@ def main():
     # Take the chip capacitance at the regulated code's amplitude
     regulated = model.tail_current(clear[0], dac.unit)
     chip = model.chip_capacitance(currents, amplitudes, capacitances, regulated, predicted[clear[0]])
-    cpar = chip - C1 * C2 / (C1 + C2)
+    cpar = chip - DIVIDER_C
     print(f"chip capacitance {chip * 1e12:.2f} pF, {cpar * 1e12:+.2f} pF over the divider", flush=True)
 
     # Run the model and the transistors at the codes
-    card = (f".model lacoil_fit lacoil inductance={INDUCTANCE} capacitance={TANK_C} q={q} f_q={Q_FREQUENCY} "
-            f"c1={C1} c2={C2} cpar={cpar:.6e} iu={dac.unit:.6e} gain={core.gain:.6e} vs_ref={core.vs_ref:.6e} "
-            f"exponent={core.exponent:.6e} iref={model.REFERENCE_CURRENT}")
-    modelled = bench.model_runs(card, codes, [predicted[code] for code in codes])
+    fit = sweeps.Fit(os.environ.get("SIGNOFF_CORNER", ""), core.gain, core.vs_ref, core.exponent, dac.unit, cpar,
+                     C1, C2)
+    modelled = bench.model_runs(fit.card(q), codes, [predicted[code] for code in codes])
     transistors = [bench.oscillate(code, predicted[code]) for code in codes]
     error = model.worst_error_pct([one[0] for one in modelled], [one[0] for one in transistors])
 
@@ -226,9 +212,7 @@ def main():
     figures["cpu_min"] = sum(one.ru_utime + one.ru_stime for one in used) / 60
 
     # Keep the fitted parameters for the sweeps, in SI units
-    fit = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "gain": core.gain, "vs_ref": core.vs_ref,
-           "exponent": core.exponent, "iu": dac.unit, "cpar": cpar, "c1": C1, "c2": C2}
-    (folder / FIT_FILE).write_text(json.dumps(fit, indent=1) + "\n")
+    (folder / FIT_FILE).write_text(json.dumps(fit.__dict__, indent=1) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -24,17 +24,9 @@ Q_VALUES = tuple(range(10, 41, 2))
 TRANSFER_Q = 20
 CODES = tuple(range(64))
 
-# Model runs as in the model bench: kick to the closed-form amplitude, run, average the last window's peaks
-KICK_S = 0.5e-6
-KICK_WIDTH_S = 20e-9
-STOP_S = 60e-6
-STEP_S = 4e-9
-WINDOW_S = 3e-6
-SETTLED_PCT = 0.5
-
 # A code that cannot start the tank is kicked to this amplitude and must decay over the first windows
 DECAY_KICK_V = 0.05
-DECAY_START_S = KICK_S + 1e-6
+DECAY_START_S = sweeps.KICK_S + 1e-6
 
 
 def run_signoff(bench, corner, out):
@@ -78,17 +70,11 @@ class Runner:
             raise RuntimeError(f"{OSDI.relative_to(ROOT)} is missing; run make model")
 
     def steady(self, fit, q, codes, name):
-        lines = [f"* lacoil model at {fit.corner}, Q {q}", fit.card(q)]
         capacitance = sweeps.TANK_C + fit.chip_capacitance
         starts = {code: fit.steady_amplitude(code, q) for code in codes}
-        for index, code in enumerate(codes):
-            kick = (starts[code] or DECAY_KICK_V) * capacitance / KICK_WIDTH_S
-            lines += [f"N{index} tank{index} 0 lacoil_fit code={code}",
-                      f"Ikick{index} 0 tank{index} pulse(0 {kick:.6g} {KICK_S} 1n 1n {KICK_WIDTH_S - 1e-9} 1)"]
-        nodes = " ".join(f"v(tank{index})" for index in range(len(codes)))
-        lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP_S} {STOP_S} 0 {STEP_S}",
-                  f"wrdata {name}.dat {nodes}", ".endc", ".end"]
-        spice.run("\n".join(lines) + "\n", self.folder, name, init=[f"osdi {OSDI}"])
+        kicks = [(code, (starts[code] or DECAY_KICK_V) * capacitance / sweeps.KICK_WIDTH_S) for code in codes]
+        deck = sweeps.model_deck(f"* lacoil model at {fit.corner}, Q {q}", fit.card(q), kicks, name)
+        spice.run(deck, self.folder, name, init=[f"osdi {OSDI}"])
         self.decks += 1
         columns = wake.read_columns(self.folder / f"{name}.dat")
         found = {}
@@ -96,11 +82,12 @@ class Runner:
             times, peaks = waveform.cycle_peaks(columns["time"], columns[f"v(tank{index})"])
             where = f"{fit.corner}, Q {q}, code {code}"
             if starts[code] > 0:
-                amplitude, drift = sweeps.steady_from_peaks(times, peaks, STOP_S, WINDOW_S)
-                if abs(drift) > SETTLED_PCT:
+                amplitude, drift = sweeps.steady_from_peaks(times, peaks, sweeps.STOP_S, sweeps.WINDOW_S)
+                if abs(drift) > sweeps.SETTLED_PCT:
                     raise RuntimeError(f"{where}: the amplitude moved {drift:+.2f} % over the last window")
             else:
-                level, drift = sweeps.steady_from_peaks(times, peaks, DECAY_START_S + 2 * WINDOW_S, WINDOW_S)
+                level, drift = sweeps.steady_from_peaks(times, peaks, DECAY_START_S + 2 * sweeps.WINDOW_S,
+                                                        sweeps.WINDOW_S)
                 if not drift < 0:
                     raise RuntimeError(f"{where}: the closed form does not start, but the model grew "
                                        f"{drift:+.2f} % from {level:.4f} V")

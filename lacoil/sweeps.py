@@ -15,6 +15,14 @@ INDUCTANCE = 4.7e-6
 TANK_C = 330e-12
 Q_FREQUENCY = 4.04e6
 
+# Model runs: each code in its own tank, kicked to a start amplitude, then the last window's peaks averaged
+KICK_S = 0.5e-6
+KICK_WIDTH_S = 20e-9
+STOP_S = 60e-6
+STEP_S = 4e-9
+WINDOW_S = 3e-6
+SETTLED_PCT = 0.5
+
 FIT_KEYS = ("gain", "vs_ref", "exponent", "iu", "cpar", "c1", "c2")
 POSITIVE_KEYS = ("gain", "vs_ref", "iu", "c1", "c2")
 
@@ -57,6 +65,18 @@ class Fit:
         return (f".model lacoil_fit lacoil inductance={INDUCTANCE} capacitance={TANK_C} q={q:g} f_q={Q_FREQUENCY} "
                 f"c1={self.c1:.6e} c2={self.c2:.6e} cpar={self.cpar:.6e} iu={self.iu:.6e} gain={self.gain:.6e} "
                 f"vs_ref={self.vs_ref:.6e} exponent={self.exponent:.6e} iref={model.REFERENCE_CURRENT}")
+
+
+def model_deck(title, card, kicks, name):
+    """A deck of the compiled model with one instance and tank for each (code, kick current) pair."""
+    lines = [title, card]
+    for index, (code, kick) in enumerate(kicks):
+        lines += [f"N{index} tank{index} 0 lacoil_fit code={code}",
+                  f"Ikick{index} 0 tank{index} pulse(0 {kick:.6g} {KICK_S} 1n 1n {KICK_WIDTH_S - 1e-9} 1)"]
+    nodes = " ".join(f"v(tank{index})" for index in range(len(kicks)))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP_S} {STOP_S} 0 {STEP_S}",
+              f"wrdata {name}.dat {nodes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def read_fit(text):
