@@ -108,11 +108,14 @@ Rows of the project's own:
 | clamp_gate_stress | 1.950 V (1.549 to 1.950) | at most 2.0 V | ff_hot, Q 10 | extracted core | H |
 | clamp_pwell_forward | -0.192 V (-1.050 to -0.192) | at most 0.3 V | ss_cold, Q 40 | extracted core | H |
 
-Run I, the CI run of commit 0d62236, repeated the whole CI after the model and phase-noise benches were given
-one shared fixture, which writes the same decks. It ended SIGNOFF OPEN on both configurations with every
-figure as in run H except two. amplitude_mismatch was 0.440 V at its least (sample 4) and pushing 9.2 ppm at
-its worst (ff_hot, 27 C). Both benches run with fixed seeds, yet these two figures move between runs of the
-same sources by a few millivolts and tenths of a ppm for a reason that was not traced.
+Runs I and J repeated the whole CI. Run I, of commit 0d62236, followed the move of the model and phase-noise
+benches to one shared fixture, which writes the same decks. Run J, of commit 5d7073b, followed the move of the
+model bench's deck, constants and settle test into lacoil/sweeps.py, after which the model bench at tt printed
+the same figures as before. Both ended SIGNOFF OPEN on both configurations with every figure as in run H
+except two. amplitude_mismatch was 0.440 V at its least (sample 4) in both, and pushing was 9.2 ppm (ff_hot,
+27 C) in run I and 9.1 ppm (ff_hot, 125 C) in run J. Both benches run with fixed seeds, yet these two figures
+move between runs of the same sources by a few millivolts and tenths of a ppm for a reason that was not
+traced.
 
 The drawn core's own configuration (signoff/lacoil_core.toml) passed DRC, LVS (527 devices and 11 ports) and
 extraction in run H, and lvs caught its planted fault. Its phase-noise row stands open for the tool reason
@@ -285,9 +288,10 @@ Run H, the CI run of commit 7d30041 in a fresh clone with an empty HOME, ended S
 configurations with every failure on the pending list. It took 26.2 minutes on 8 cores and 132 CPU minutes
 (`/usr/bin/time` around `.ci/run`, builds, layout, Python tests, both sign-offs and the four planted faults
 included), inside the 30 minutes and the 200 CPU minutes of the budget. Run I took 27.0 minutes and 137 CPU
-minutes. On 2 cores the same work would take at least 66 minutes. The whole-circuit decks set the wall time:
-the seven wake-ups start first and rewake starts about 12 minutes in, after the benches of the specification's
-rows.
+minutes, and run J 29.8 minutes and 142 CPU minutes, so the wall time varies by about 4 minutes between runs
+and run J had less than a minute to spare. On 2 cores the same work would take at least 66 to 71 minutes. The
+whole-circuit decks set the wall time: the seven wake-ups start first and rewake starts about 12 minutes in,
+after the benches of the specification's rows.
 
 | Deck | Aim on one core | CPU minutes a run on one core | Wall minutes a run in run H |
 |---|---|---|---|

@@ -96,8 +96,8 @@ every bench that holds it, and the other blocks are schematics. The corners are 
 | Second wake-up after 20 us of power-down | tt, Q 20 | 119.5 us, 0.449 V | at most 150 us | tt | extracted core | rewake_wakeup, rewake_amplitude |
 
 The detector trip and the second wake-up are rows of the project's own, and the tank frequency has no row.
-The amplitude under mismatch and the pushing move slightly between runs of the same sources. In run I,
-the CI run of commit 0d62236, they were 0.440 V at least and 9.2 ppm at worst.
+The amplitude under mismatch and the pushing move slightly between runs of the same sources. In runs I
+and J, the CI runs of commits 0d62236 and 5d7073b, they were 0.440 V at least and 9.2 and 9.1 ppm at worst.
 The phase noise is an estimate from .noise with the loop opened at the core's gate and the core device at its
 large-signal gm, and flicker upconversion is not counted. The stretch aims of -130 dBc/Hz and 100 ppm are not
 limits. The pushing bench sets VDDA to 1.6 and 2.0 V itself, so the stretch row is printed as not measured.
