@@ -21,7 +21,7 @@ XDUT iref en ib_dac ib_det ib_sq ib_cl tref fb ena ena_b vdda vddd 0 lacoil_bias
 VPROBE fb tref dc 0 ac 1
 
 * clamp on TREF, its source at the tank's DC level
-XCLAMP tref tref ib_cl ena ena_b vdda 0 lacoil_clamp
+XCLAMP tref tref tref ib_cl ena ena_b vdda 0 lacoil_clamp
 
 * external load on TREF
 CEXT tref 0 700p

@@ -18,7 +18,7 @@ REN en_src en 100
 XDUT iref en ib_dac ib_det ib_sq ib_cl tref ena ena_b vdda vddd 0 lacoil_bias
 
 * clamp on TREF, its source at the tank's DC level
-XCLAMP tref tref ib_cl ena ena_b vdda 0 lacoil_clamp
+XCLAMP tref tref tref ib_cl ena ena_b vdda 0 lacoil_clamp
 
 * external load on TREF
 CEXT tref 0 700p

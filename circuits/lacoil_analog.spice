@@ -13,7 +13,7 @@ Xdac IB_DAC CODE4 CODE5 ENA VB_CS VB_CAS VDDA VSS lacoil_dac
 Xcore TANK SRC TREF VB_CS VB_CAS CODE0 CODE1 CODE2 CODE3 VDDA VSS lacoil_core
 
 * Trough clamp for START
-Xclamp TANK TREF IB_CL ENA ENA_B VDDA VSS lacoil_clamp
+Xclamp TANK SRC TREF IB_CL ENA ENA_B VDDA VSS lacoil_clamp
 
 * Amplitude detection
 Xdet TANK VTH DRST IB_DET PK TH ENA VDDA VSS lacoil_det

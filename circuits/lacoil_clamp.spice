@@ -1,6 +1,6 @@
 * lacoil trough clamp
 
-.subckt lacoil_clamp TANK TREF IB_CL ENA ENA_B VDDA VSS
+.subckt lacoil_clamp TANK SRC TREF IB_CL ENA ENA_B VDDA VSS
 
 * Onset replica, V_ON = I_CL R_ON below a diode at a twentieth of the clamp's width
 * Build the replica and the clamp from the same 5 um fingers, because the kit shifts a device's corner

@@ -23,7 +23,7 @@ Ven en 0 {vddd}
 Xbias iref en ib_dac ib_det ib_sq ib_cl tref ena ena_b vdda vddd 0 lacoil_bias
 Xdac ib_dac m4 m5 ena vb_cs vb_cas vdda 0 lacoil_dac
 Xcore tank src tref vb_cs vb_cas m0 m1 m2 m3 vdda 0 lacoil_core
-Xclamp tank tref ib_cl ena ena_b vdda 0 lacoil_clamp
+Xclamp tank src tref ib_cl ena ena_b vdda 0 lacoil_clamp
 XMload_det ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMload_sq ib_sq ib_sq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 """
