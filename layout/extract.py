@@ -49,27 +49,68 @@ def shorted(words):
     return words[0].startswith("X") and "fet" in " ".join(words) and len(set(words[1:5])) == 1
 
 
+def element_key(words):
+    """Sort key of one element: its kind, then its nets and parameters as written."""
+    return (words[0][0].upper(), words[1:])
+
+
+def capacitor_words(words):
+    """A parasitic capacitor with its two nets in name order, since a capacitor has no direction."""
+    first, second = sorted(words[1:3])
+    return [words[0], first, second, *words[3:]]
+
+
 def tidy(text, ports):
-    """Give the subcircuit the schematic's port order, plain net names and a lower-case multiplier."""
-    lines, found = [], 0
+    """Give the subcircuit the schematic's port order, plain net names, mult beside m, and a fixed order.
+
+    Magic writes the same elements in a different order from run to run, and the simulated result moves with
+    the order of the netlist's lines, so the elements are sorted and renumbered.
+    """
+    head, elements, found, ended = [], [], 0, False
     for line in text.splitlines():
         words = line.split()
-        # Drop the dummies, whose every terminal is on VSS. They carry no current and no charge, and the 87
-        # of them cost a quarter of every whole-circuit run. The lvs check extracts the layout itself and
-        # still matches them against the schematic's dummies.
-        if words and shorted(words):
+        if not words:
             continue
-        if words and words[0].lower() == ".subckt":
+        keyword = words[0].lower()
+        if keyword == ".subckt":
             if words[1] != CELL or sorted(words[2:]) != sorted(ports):
                 raise RuntimeError(f"extracted ports {words[2:]} differ from the schematic's {ports}")
-            line = " ".join([".subckt", CELL, *ports])
+            head.append(" ".join([".subckt", CELL, *ports]))
             found += 1
+        elif keyword == ".ends":
+            ended = True
+        elif words[0].startswith("*"):
+            if found:
+                raise RuntimeError(f"unexpected comment inside the subcircuit: {line}")
+            head.append(line)
+        elif words[0][0] in "XC" and found and not ended:
+            # Drop the dummies, whose every terminal is on VSS. They carry no current and no charge, and the
+            # 87 of them cost a quarter of every whole-circuit run. The lvs check extracts the layout itself
+            # and still matches them against the schematic's dummies.
+            if shorted(words):
+                continue
+            words = [re.sub(r"#", "_", word) for word in words]
+            words = [re.sub(r"^M=", "m=", word) for word in words]
+            if words[0][0] == "C":
+                words = capacitor_words(words)
+            multiplier = [word for word in words if word.startswith("m=")]
+            if multiplier and not any(word.startswith("mult=") for word in words):
+                words.append("mult=" + multiplier[0][2:])
+            elements.append(words)
         else:
-            line = re.sub(r"#", "_", line)
-            line = re.sub(r"\bM=", "m=", line)
-        lines.append(line)
-    if found != 1:
-        raise RuntimeError(f"found {found} subcircuits in Magic's netlist, expected one")
+            raise RuntimeError(f"line not understood in Magic's netlist: {line}")
+    if found != 1 or not ended:
+        raise RuntimeError(f"found {found} subcircuits in Magic's netlist, expected one complete one")
+
+    # Sort and renumber
+    elements.sort(key=element_key)
+    counts = {"X": 0, "C": 0}
+    lines = list(head)
+    for words in elements:
+        kind = words[0][0]
+        lines.append(" ".join([f"{kind}{counts[kind]}", *words[1:]]))
+        counts[kind] += 1
+    lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
