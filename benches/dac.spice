@@ -2,6 +2,11 @@ lacoil tail DAC transfer
 .include $ROOT/circuits/lacoil_core.spice
 .include $ROOT/circuits/lacoil_dac.spice
 .include $ROOT/circuits/lacoil_bias.spice
+.include $ROOT/circuits/lacoil_clamp.spice
+.include $ROOT/circuits/lacoil_det.spice
+.include $ROOT/circuits/lacoil_cmp.spice
+.include $ROOT/circuits/lacoil_sq.spice
+.include $ROOT/circuits/lacoil_wires.spice
 .include $ROOT/benches/tail.spice
 
 * Code lines from one swept value, as the sequencer's buffers drive them

@@ -29,7 +29,12 @@ OUTSIDE_SOURCES = {
                                                    "xmp", "xmbl", "xmbls", "xmdis", "xct", "xrl", "xcg", "xrtf", "xmtf", "xrbf", "xmbf")],
     "tank_loss": ["rp"],
     "clamp": ["*.xclamp.*"],
+    "detector": ["*.xdet.*", "*.xcmp.*", "rvth"],
+    "squarer": ["*.xsq.*"],
 }
+
+# Sources outside the specification's six, added to its sum and printed with their shares
+EXTRA_SOURCES = ("clamp", "detector", "squarer")
 
 # Subcircuits of the core that hold no noise source
 NOISELESS = ("lacoil_core_mim23", "sky130_fd_pr__cap_mim_m3_1")
@@ -88,7 +93,8 @@ def core_sources(text):
         pattern = f"?.xcore.{element.name.lower()}.*"
         if element is resistors[0] or element.model in ("c", *NOISELESS):
             continue
-        if element.model == "lacoil_core_unit":
+        # Count the array's dummies, silent with every terminal on VSS, with the tail that they surround
+        if element.model in ("lacoil_core_unit", "lacoil_core_dummy"):
             sources["tail"].append(pattern)
         elif element.model.startswith("sky130_fd_pr__nfet") and len(nets) == 4 and nets[1] == gate:
             sources["drain"].append(pattern)
@@ -204,19 +210,21 @@ def main():
     sources = core.noise(code, frequency)
     sources["drain"] /= loop_gain
 
-    # Add the clamp here, since the estimate takes exactly its six named sources
-    clamp = sources.pop("clamp")
+    # Add the clamp, detector and squarer here, since the estimate takes exactly its six named sources
+    extra = {name: sources.pop(name) for name in EXTRA_SOURCES}
     result = phase_noise.estimate(sources, rp_ohm=core.rp, amplitude_v=amplitude, f0_hz=frequency,
                                   inductance_h=INDUCTANCE, offset_hz=OFFSET_HZ)
-    total = sum(sources.values()) + clamp
+    total = sum(sources.values()) + sum(extra.values())
     total_dbc = phase_noise.phase_noise_dbc(total, core.rp, amplitude, frequency, result.q, OFFSET_HZ)
-    print(f"six sources {result.total_dbc_hz:.2f} dBc/Hz, with the clamp {total_dbc:.2f} dBc/Hz", flush=True)
+    print(f"six sources {result.total_dbc_hz:.2f} dBc/Hz, with the clamp, detector and squarer {total_dbc:.2f} dBc/Hz",
+          flush=True)
 
     figures = {"pn10k_dbc": total_dbc, "code": code, "amp_v": amplitude, "f0_mhz": frequency / 1e6,
                "loop_gain": loop_gain, "r": r, "k": k, "amp_step_pct": step,
                "noise_factor_db": 10 * math.log10(total / sources["tank_loss"])}
     figures.update({f"share_{name}_db": share for name, share in result.share_db.items()})
-    figures["share_clamp_db"] = 10 * math.log10(clamp / sources["tank_loss"]) if clamp > 0 else -math.inf
+    for name, density in extra.items():
+        figures[f"share_{name}_db"] = 10 * math.log10(density / sources["tank_loss"]) if density > 0 else -math.inf
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -112,6 +112,7 @@ class Bench:
         lines = [f"* lacoil search trial at code {code}",
                  f".include {self.header}",
                  f".include {self.netlist}",
+                 f".include {spice.WIRES}",
                  f".include {ANALOG}",
                  CIRCUIT]
 

@@ -7,6 +7,7 @@
 .include $ROOT/circuits/lacoil_cmp.spice
 .include $ROOT/circuits/lacoil_sq.spice
 .include $ROOT/circuits/lacoil_clamp.spice
+.include $ROOT/circuits/lacoil_wires.spice
 .include $ROOT/circuits/lacoil_analog.spice
 .include $ROOT/circuits/lacoil_seq_cosim.spice
 

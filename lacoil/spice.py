@@ -12,7 +12,8 @@ set ngbehavior=hsa
 """
 FATAL = ("error", "timestep too small", "singular matrix", "aborted")
 
-# Core, DAC, bias and clamp with supplies, a mirror sink for IREF and the unused bias lines' loads
+# Every analog block with supplies, a mirror sink for IREF, the top level's wire estimates and the loads
+# that the sequencer and the counter flop put on CMP and SQ, as the macro wires them
 BLOCKS = """\
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -24,9 +25,20 @@ Xbias iref en ib_dac ib_det ib_sq ib_cl tref ena ena_b vdda vddd 0 lacoil_bias
 Xdac ib_dac m4 m5 ena vb_cs vb_cas vdda 0 lacoil_dac
 Xcore tank src tref vb_cs vb_cas m0 m1 m2 m3 vdda 0 lacoil_core
 Xclamp tank src tref ib_cl ena ena_b vdda 0 lacoil_clamp
-XMload_det ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMload_sq ib_sq ib_sq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdet tank vth drst ib_det pk th ena vdda 0 lacoil_det
+Xcmp pk th clk cmp ena vdda 0 lacoil_cmp
+Xsq src ib_sq sq ena ena_b vdda 0 lacoil_sq
+Xwires tank src tref ib_dac ib_det ib_sq ib_cl ena ena_b vb_cs vb_cas pk th sq cmp drst m0 m1 m2 m3 m4 m5 0
++ lacoil_wires
+Bvth vth_set 0 v = v(tref) + 0.45
+Rvth vth_set vth 1k
+Cvth vth 0 2.7n
+Vdrst drst 0 0
+Vclk clk 0 0
+Ccmp_input cmp 0 5f
+Cflop_clock sq 0 1.8f
 """
+WIRES = Path(__file__).resolve().parents[1] / "circuits" / "lacoil_wires.spice"
 
 
 def run(deck, folder, name, timeout=1800, init=()):
@@ -68,8 +80,8 @@ def values(log):
 
 
 def blocks(header, netlist):
-    """The analog blocks that drive the tank, with the sign-off's header and netlist included."""
-    return f".include {header}\n.include {netlist}\n" + BLOCKS
+    """The analog blocks as the macro wires them, with the sign-off's header and netlist included."""
+    return f".include {header}\n.include {netlist}\n.include {WIRES}\n" + BLOCKS
 
 
 def code_lines(code):

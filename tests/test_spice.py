@@ -40,6 +40,8 @@ def test_blocks_include_the_header_first_and_every_block_once():
     lines = text.splitlines()
     print(f"{len(lines)} lines")
     assert lines[:2] == [".include header.spice", ".include cells.spice"]
-    for cell in ("lacoil_bias", "lacoil_dac", "lacoil_core", "lacoil_clamp"):
+    assert lines[2].endswith("circuits/lacoil_wires.spice")
+    for cell in ("lacoil_bias", "lacoil_dac", "lacoil_core", "lacoil_clamp", "lacoil_det", "lacoil_cmp", "lacoil_sq",
+                 "lacoil_wires"):
         assert sum(line.endswith(f" {cell}") for line in lines) == 1
     assert text.endswith("\n")
