@@ -33,15 +33,14 @@ Ikick tref tank pulse(0 4.5m 0.2u 1n 1n 50n 1)
 * VDDA at 1.6 V, then stepped to 2.0 V at 22.5 us
 Vdda vdda 0 pwl(0 1.6 22.5u 1.6 23.5u 2.0)
 
-* Fix the time step at 0.5 ns from 10 us, so that both frequency windows see the same integration error
-Vstep step 0 pulse(0 1 10u 0.5n 0.5n 0 1n)
-Rstep step 0 1meg
-
 .control
+* Hold the maximum time step at 1 ns over the whole run, so that both frequency windows see the same small
+* integration error. At tt, 27 C, push_ppm read 4.22, 4.02 and 3.93 at 2, 1 and 0.5 ns, so halving 1 ns moves
+* it by 0.09 ppm.
 set wr_singlescale
 set wr_vecnames
 save v(tank) v(tref)
-tran 4n 44u 0 4n
+tran 4n 44u 0 1n
 wrdata push.dat v(tank) v(tref)
 .endc
 .end
