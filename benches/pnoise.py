@@ -14,8 +14,16 @@ INDUCTANCE = 4.7e-6
 TANK_C = 330e-12
 TRIP_V = 0.47
 OFFSET_HZ = 10e3
-STOP_S = 40e-6
+STOP_S = 24e-6
 WINDOW_S = 4e-6
+
+# Kick, a 20 ns pulse that charges the sensor and the divider to the trip amplitude
+# Started at the trip, the envelope moves toward its steady amplitude, so it lies above the trip at any later
+# time exactly when the steady amplitude does. Only the codes next to the regulated one need the whole run to
+# settle, and they start within a code step of it.
+DIVIDER_C = 150e-12
+KICK_S = 1e-6
+KICK_WIDTH_S = 20e-9
 
 # Tank-referred sources outside the core, by device name in the noise output
 OUTSIDE_SOURCES = {
@@ -138,7 +146,8 @@ class Core:
         if code in self.cache:
             return self.cache[code]
         deck = circuit(self.header, self.netlist, self.q, code) + self.tank + (
-            "Ikick tref tank pulse(0 1m 1u 1n 1n 100n 1)\n"
+            f"Ikick tref tank pulse(0 {TRIP_V * (TANK_C + DIVIDER_C) / KICK_WIDTH_S:.6g} {KICK_S} 1n 1n "
+            f"{KICK_WIDTH_S - 1e-9:.6g} 1)\n"
             ".control\nset wr_singlescale\nset wr_vecnames\nsave v(tank) v(tref)\n"
             f"tran 4n {STOP_S} 0 4n\nwrdata osc_{code}.dat v(tank) v(tref)\n.endc\n.end\n")
         spice.run(deck, self.folder, f"osc_{code}")

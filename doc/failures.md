@@ -313,3 +313,31 @@ the job server through MAKEFLAGS. The stock flow's synthesis rule names 1_2_yosy
 targets of one recipe without grouping them, so the inner make ran that recipe twice at once in one folder.
 With MAKEFLAGS=-j2 set by hand, the old script failed in the same way. flow/run.py now removes MAKEFLAGS, MFLAGS
 and MAKELEVEL from the flow's environment, and the same test closed with the figures of a plain run.
+
+## Extracted netlist in Magic's order
+Two CI runs of the same sources gave push_ppm of 9.28 and 9.63 at ff_hot, 125 C and 7.66 and 6.57 at -40 C,
+with the amplitude equal within 10 uV. Magic had written the same parasitic capacitors of the same GDS in a
+different order in each run, and ngspice's result moves with the order of the netlist's lines. layout/extract.py
+now sorts the extracted elements, writes each capacitor's two nets in name order and renumbers the elements, so
+that one GDS always gives one netlist. tests/test_extract.py feeds shuffled copies of a small extraction and
+gets the same text, and extracts one drawn core twice and compares the files byte for byte.
+
+## Merged fingers drew one finger's mismatch
+The extraction merged parallel fingers into one device written "w=4 m=8". The kit's mismatch scales as
+1/sqrt(l w mult), and neither m nor nf enters it, so each merged device drew the mismatch of one 4 um finger for
+all eight, 2.8 times the unit current source's sigma, and the DAC's and the search's mismatch samples on the
+drawn core were pessimistic. The extraction now writes mult=N beside m=N, as the schematics do.
+
+## Pushing deck without its time step
+The push deck bounded the time step with a 1 ns pulse source, which adds no time points in ngspice 45: a 20 us
+deck gave 5018 points with it and 5008 without. The deck therefore ran at tran's 4 ns maximum step, not at the
+0.5 ns that its comment claimed. The deck now sets tran's maximum step to 1 ns, and the written waveform shows
+no step above 1 ns inside the frequency windows. At tt, 27 C the bench gave 4.22, 4.02 and 3.93 ppm at 2, 1 and
+0.5 ns (`signoff sim` of the deck with each step, before the release switches), so halving 1 ns moves the figure
+by 0.09 ppm.
+
+## Phase-noise bench on the schematic core
+`signoff sim signoff/lacoil_core.toml pnoise --schematic` stopped with "XUD_0 (lacoil_core_dummy) belongs to no
+noise source", because the bench sorted the core's elements by their connections and knew only the extracted
+netlist, from which the dummies are dropped. The schematic's dummy cells, with every terminal on VSS and no
+noise, now count with the tail that they surround. At tt, Q 20 the schematic core gave -133.17 dBc/Hz.
