@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lacoil import noise_table, phase_noise, spice, waveform, wake  # noqa: E402
+from lacoil import headroom, noise_table, phase_noise, spice, waveform, wake  # noqa: E402
 
 INDUCTANCE = 4.7e-6
 TANK_C = 330e-12
@@ -16,6 +16,12 @@ TRIP_V = 0.47
 OFFSET_HZ = 10e3
 STOP_S = 40e-6
 WINDOW_S = 4e-6
+
+# Tail compliance sweep: SRC at which the tail falls 1 % below its value at 0.45 V
+COMPLIANCE_REFERENCE_V = 0.45
+COARSE_START_V = 0.05
+COARSE_STEP_V = 0.01
+FINE_STEP_V = 0.001
 
 # Tank-referred sources outside the core, by device name in the noise output
 OUTSIDE_SOURCES = {
@@ -126,6 +132,7 @@ class Core:
         self.folder, self.header, self.netlist, self.q = folder, header, netlist, q
         self.rp, self.tank = sensor(q)
         self.cache = {}
+        self.troughs = {}
 
     def oscillate(self, code):
         """Steady amplitude and frequency at a code, from a transient started by a kick."""
@@ -133,8 +140,8 @@ class Core:
             return self.cache[code]
         deck = circuit(self.header, self.netlist, self.q, code) + self.tank + (
             "Ikick tref tank pulse(0 1m 1u 1n 1n 100n 1)\n"
-            ".control\nset wr_singlescale\nset wr_vecnames\nsave v(tank) v(tref)\n"
-            f"tran 4n {STOP_S} 0 4n\nwrdata osc_{code}.dat v(tank) v(tref)\n.endc\n.end\n")
+            ".control\nset wr_singlescale\nset wr_vecnames\nsave v(tank) v(tref) v(src)\n"
+            f"tran 4n {STOP_S} 0 4n\nwrdata osc_{code}.dat v(tank) v(tref) v(src)\n.endc\n.end\n")
         spice.run(deck, self.folder, f"osc_{code}")
         columns = wake.read_columns(self.folder / f"osc_{code}.dat")
         t, tank, tref = columns["time"], columns["v(tank)"], columns["v(tref)"]
@@ -142,6 +149,7 @@ class Core:
         late = times > STOP_S - WINDOW_S
         amplitude = float(peaks[late].mean()) if late.any() else 0.0
         frequency = waveform.frequency(t, tank, tref, start=STOP_S - WINDOW_S)
+        self.troughs[code] = headroom.trough(t, columns["v(src)"], STOP_S - WINDOW_S)
         print(f"code {code}: amplitude {amplitude:.4f} V, frequency {frequency / 1e6:.4f} MHz", flush=True)
         self.cache[code] = (amplitude, frequency)
         return self.cache[code]
@@ -186,6 +194,40 @@ class Core:
         return noise_table.group(table, {**core, **OUTSIDE_SOURCES})
 
 
+def tail_margin(core, code):
+    """Lowest SRC of the steady oscillation, the tail's compliance at the same code, and their difference.
+
+    The compliance is swept with the core device held off (TANK at VSS): a coarse sweep up to the reference,
+    then a fine one across the coarse crossing.
+    """
+    core.oscillate(code)
+    source_min = core.troughs[code]
+    last = round((COMPLIANCE_REFERENCE_V - COARSE_START_V) / COARSE_STEP_V)
+    deck = circuit(core.header, core.netlist, core.q, code) + (
+        f"Vsrc src 0 {COMPLIANCE_REFERENCE_V}\nVtank tank 0 0\n"
+        "* Step gmin in two fixed stages, as the compliance bench does, where Newton fails at a point\n"
+        ".options gminsteps=2\n"
+        ".control\nset wr_singlescale\nset wr_vecnames\n"
+        f"dc vsrc {COARSE_START_V} {COMPLIANCE_REFERENCE_V} {COARSE_STEP_V}\n"
+        f"let tail = -i(vsrc)\nlet ratio = tail/tail[{last}]\n"
+        "meas dc coarse_v when ratio=0.99 cross=1\n"
+        f"let low = coarse_v - {COARSE_STEP_V}\nlet high = coarse_v + {COARSE_STEP_V}\n"
+        "wrdata compliance_coarse.dat tail\n"
+        f"dc vsrc $&low $&high {FINE_STEP_V}\n"
+        "let tail = -i(vsrc)\nwrdata compliance_fine.dat tail\n.endc\n.end\n")
+    spice.run(deck, core.folder, "compliance")
+
+    # Merge both sweeps into one rising curve
+    sweeps = [wake.read_columns(core.folder / f"compliance_{name}.dat") for name in ("coarse", "fine")]
+    points = {}
+    for sweep in sweeps:
+        points.update((round(float(v), 6), float(i)) for v, i in zip(sweep["v-sweep"], sweep["tail"]))
+    source_v = sorted(points)
+    compliance = headroom.compliance(source_v, [points[v] for v in source_v], COMPLIANCE_REFERENCE_V)
+    print(f"code {code}: lowest SRC {source_min:.4f} V, compliance {compliance:.4f} V", flush=True)
+    return source_min, compliance, source_min - compliance
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     q = float(os.environ.get("SIGNOFF_Q", "20"))
@@ -195,6 +237,9 @@ def main():
     code = core.regulated_code()
     amplitude, frequency = core.oscillate(code)
     step = 100 * (core.oscillate(min(code + 1, 63))[0] / amplitude - 1) if code < 63 else 0.0
+
+    # Take the tail's margin at the SRC trough
+    source_min, compliance, margin = tail_margin(core, code)
 
     # Take the loop gain at the code's bias point
     loop_gain, r, k = core.admittance(code, frequency)
@@ -214,7 +259,8 @@ def main():
 
     figures = {"pn10k_dbc": total_dbc, "code": code, "amp_v": amplitude, "f0_mhz": frequency / 1e6,
                "loop_gain": loop_gain, "r": r, "k": k, "amp_step_pct": step,
-               "noise_factor_db": 10 * math.log10(total / sources["tank_loss"])}
+               "noise_factor_db": 10 * math.log10(total / sources["tank_loss"]),
+               "src_min_v": source_min, "compliance_v": compliance, "tail_margin_v": margin}
     figures.update({f"share_{name}_db": share for name, share in result.share_db.items()})
     figures["share_clamp_db"] = 10 * math.log10(clamp / sources["tank_loss"]) if clamp > 0 else -math.inf
     for name, value in figures.items():
