@@ -68,9 +68,9 @@ XMKD VBC VBC KS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58
 XMKS KS EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2 $ switch, as in the twin
 XMVBC VBC ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-down only
 
-* TREF replica, 10 uA
-XMR1 NR PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5 $ 5 units
-XMR2 TR PC NR VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=5 m=5 $ 5 units
+* TREF replica, 10 uA set by a voltage over res_high_po
+* Keep the instance name XMR1, under which the phase-noise bench counts these devices as TREF noise.
+XMR1 TR PG PC ENA ENA_B VDDA VSS lacoil_bias_swing
 * core device replica, body on source as in its own p-well
 XMRC TR TR RS RS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=2 m=2 $ 12 uA/um, the core's density at Q 20
 * source swing margin
@@ -152,3 +152,31 @@ Cw_lsb LSB VSS 2f $ wire estimate
 .subckt lacoil_bias_tcap TREF VSS
 XMC VSS TREF VSS VSS sky130_fd_pr__nfet_01v8 w=13200 l=20 nf=132 ad=3828 as=3828 pd=26476.56 ps=26476.56
 .ends lacoil_bias_tcap
+
+* TREF replica current, a voltage over res_high_po
+* The allowance XRM is of the same resistor type, so its drop is this voltage times a ratio of like resistors
+* and no longer follows the resistor corner. The voltage is the V_GS of a dense nfet_01v8 less that of a
+* sparse nfet_01v8_lvt follower, about 0.18 V, whose threshold difference holds it within a few percent
+* over the corners.
+.subckt lacoil_bias_swing OUT PG PC ENA ENA_B VDDA VSS
+* dense diode, one mirror unit
+XMF1 NF PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit
+XMF2 VA PC NF VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 unit
+XMA VA VA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA in half a square, 8 um2 for about 2 mV sigma V_T
+
+* follower over the resistor
+XMB PR VA VS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 10 uA in 10 squares, 40 um2 for under 1 mV sigma V_T
+XRS VS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=16.6 $ XRM's width, 10 uA at tt
+
+* PMOS diode and output, cascoded as the mirror
+XMD1 ND PR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5 $ 5 units
+XMD2 PR PC ND VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=5 m=5 $ 5 units
+XMO1 NO PR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5 $ 5 units
+XMO2 OUT PC NO VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=5 m=5 $ 5 units
+
+* off
+XMVA VA ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-down only
+XMPR PR ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up only, L 0.5 for leakage
+Cw_va VA VSS 5f $ wire estimate
+Cw_pr PR VSS 10f $ wire estimate
+.ends lacoil_bias_swing
