@@ -198,7 +198,8 @@ def tail_margin(core, code):
     """Lowest SRC of the steady oscillation, the tail's compliance at the same code, and their difference.
 
     The compliance is swept with the core device held off (TANK at VSS): a coarse sweep up to the reference,
-    then a fine one across the coarse crossing.
+    then a fine one across the coarse crossing. The trough clamp then conducts from TREF into TANK, which
+    leaves the tail and its bias lines alone.
     """
     core.oscillate(code)
     source_min = core.troughs[code]

@@ -313,3 +313,26 @@ the job server through MAKEFLAGS. The stock flow's synthesis rule names 1_2_yosy
 targets of one recipe without grouping them, so the inner make ran that recipe twice at once in one folder.
 With MAKEFLAGS=-j2 set by hand, the old script failed in the same way. flow/run.py now removes MAKEFLAGS, MFLAGS
 and MAKELEVEL from the flow's environment, and the same test closed with the figures of a plain run.
+
+## Tail margin at the SRC trough
+The phase-noise bench, which now takes the lowest SRC of its steady transient and the tail's compliance at the
+same code, measured a margin of -4.7 mV at ff_hot, Q 10 (code 52, lowest SRC 0.297 V, compliance 0.302 V) and
+47.5 mV at tt, Q 10, on the schematic blocks with the extracted core. At ff_hot the trough went below the
+point at which the tail falls 1 %. The TREF replica's allowance was 10 uA from the mirror into res_high_po, so
+it fell with the resistor at ff_hot (0.269 V against 0.286 V at tt) and rose at ss_cold (0.302 V), where the
+TREF buffer had only 0.355 V of headroom left.
+
+## TREF replica fed from a density difference
+The first V/R feed set the replica's current by the V_GS difference of two nfet_01v8 at 20:1 current density
+over res_high_po. That voltage rises with temperature as the mobility falls (0.272 V at tt, 0.309 V at ff_hot,
+0.242 V at ss_cold), and the whole replica string carries the current, including the starved headroom cell,
+whose drain climbs steeply as its current nears the cell's own. In an operating-point run of the TREF loop
+deck, TREF rose 171 mV at ff_hot and fell 89 mV at ss_cold, which would have left about 20 mV of margin at
+ss_cold, Q 10. The follower is now an nfet_01v8_lvt under a dense nfet_01v8 diode, so the voltage is mostly
+their threshold difference (0.180 V at tt, 0.171 V at ss_cold, 0.188 V at ff_hot) and the current follows
+the resistor alone. TREF then moved by +23 mV at tt, -40 mV at ss_cold and +115 mV at ff_hot.
+
+## New bias devices and the noise sum
+The phase-noise bench sums the bias block's devices by instance name and fails on a device that no source
+claims. The new replica current source is therefore a subcircuit instance that keeps the name XMR1, so its
+devices count as TREF noise without a change to the bench's lists.
