@@ -20,8 +20,9 @@ WINDOW_S = 4e-6
 # Tail compliance sweep: SRC at which the tail falls 1 % below its value at 0.45 V
 COMPLIANCE_REFERENCE_V = 0.45
 COARSE_START_V = 0.05
-COARSE_STEP_V = 0.01
-FINE_STEP_V = 0.001
+COARSE_STEP_V = 0.025
+FINE_SPAN_V = 0.008
+FINE_STEP_V = 0.002
 
 # Tank-referred sources outside the core, by device name in the noise output
 OUTSIDE_SOURCES = {
@@ -212,7 +213,7 @@ def tail_margin(core, code):
         f"dc vsrc {COARSE_START_V} {COMPLIANCE_REFERENCE_V} {COARSE_STEP_V}\n"
         f"let tail = -i(vsrc)\nlet ratio = tail/tail[{last}]\n"
         "meas dc coarse_v when ratio=0.99 cross=1\n"
-        f"let low = coarse_v - {COARSE_STEP_V}\nlet high = coarse_v + {COARSE_STEP_V}\n"
+        f"let low = coarse_v - {FINE_SPAN_V}\nlet high = coarse_v + {FINE_SPAN_V}\n"
         "wrdata compliance_coarse.dat tail\n"
         f"dc vsrc $&low $&high {FINE_STEP_V}\n"
         "let tail = -i(vsrc)\nwrdata compliance_fine.dat tail\n.endc\n.end\n")
