@@ -162,11 +162,11 @@ XMC VSS TREF VSS VSS sky130_fd_pr__nfet_01v8 w=13200 l=20 nf=132 ad=3828 as=3828
 * dense diode, one mirror unit
 XMF1 NF PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit
 XMF2 VA PC NF VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 unit
-XMA VA VA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA in half a square, 8 um2 for about 2 mV sigma V_T
+XMA VA VA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA in half a square, 32 um2 for about 1 mV sigma V_T
 
 * follower over the resistor
-XMB PR VA VS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 10 uA in 10 squares, 40 um2 for under 1 mV sigma V_T
-XRS VS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=16.6 $ XRM's width, 10 uA at tt
+XMB PR VA VS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 10 uA in 10 squares, 160 um2 for about 0.4 mV sigma V_T
+XRS VS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=16.2 $ XRM's width, 10 uA at tt
 
 * PMOS diode and output, cascoded as the mirror
 XMD1 ND PR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5 $ 5 units
