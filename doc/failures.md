@@ -327,10 +327,11 @@ The first V/R feed set the replica's current by the V_GS difference of two nfet_
 over res_high_po. That voltage rises with temperature as the mobility falls (0.272 V at tt, 0.309 V at ff_hot,
 0.242 V at ss_cold), and the whole replica string carries the current, including the starved headroom cell,
 whose drain climbs steeply as its current nears the cell's own. In an operating-point run of the TREF loop
-deck, TREF rose 171 mV at ff_hot and fell 89 mV at ss_cold, which would have left about 20 mV of margin at
-ss_cold, Q 10. The follower is now an nfet_01v8_lvt under a dense nfet_01v8 diode, so the voltage is mostly
-their threshold difference (0.180 V at tt, 0.171 V at ss_cold, 0.188 V at ff_hot) and the current follows
-the resistor alone. TREF then moved by +23 mV at tt, -40 mV at ss_cold and +115 mV at ff_hot.
+deck's circuit, TREF rose 171 mV at ff_hot and fell 89 mV at ss_cold, which would have left about 20 mV of
+margin at ss_cold, Q 10. The follower is now an nfet_01v8_lvt under a dense nfet_01v8 diode, so the voltage is
+mostly their threshold difference (0.177 V at tt, 0.167 V at ss_cold, 0.188 V at ff_hot) and the current
+follows the resistor alone. The trefloop bench then gave TREF 27 mV higher at tt, 41 mV lower at ss_cold and
+135 mV higher at ff_hot than before, and the phase-noise bench a margin of at least 71 mV.
 
 ## New bias devices and the noise sum
 The phase-noise bench sums the bias block's devices by instance name and fails on a device that no source
