@@ -169,10 +169,10 @@ XMB PR VA VS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.1
 XRS VS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=16.2 $ XRM's width, 10 uA at tt
 
 * PMOS diode and output, cascoded as the mirror
-XMD1 ND PR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5 $ 5 units
-XMD2 PR PC ND VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=5 m=5 $ 5 units
-XMO1 NO PR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5 $ 5 units
-XMO2 OUT PC NO VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=5 m=5 $ 5 units
+XMPD1 ND PR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5 $ 5 units
+XMPD2 PR PC ND VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=5 m=5 $ 5 units
+XMPO1 NO PR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5 $ 5 units
+XMPO2 OUT PC NO VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=5 m=5 $ 5 units
 
 * off
 XMVA VA ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-down only
