@@ -1,0 +1,128 @@
+lacoil power-down entry with the tank ringing
+.include $ROOT/circuits/lacoil_core.spice
+.include $ROOT/circuits/lacoil_dac.spice
+.include $ROOT/circuits/lacoil_bias.spice
+.include $ROOT/circuits/lacoil_clamp.spice
+.param q=40
+
+* Fall of EN, 12 us after it rose
+* At Q 40 the tank has grown at full scale onto the clamp by then, in the middle of START.
+* At Q 10 the code stays at full scale too. START holds code 63 for at least 18 cycles before it reads CMP,
+* and at Q 10 (2 Rp C about 1.2 us) the tank settles on the clamp within them, with a larger amplitude and
+* a deeper ring-down than at the regulated code.
+.param t_off = 14u
+.param t_end = {t_off + 20u}
+.csparam t_off = {t_off}
+.csparam t_end = {t_end}
+
+* Supplies
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* Sensor, 4.7 uH with 330 pF and Rp = Q w0 L at 4.04 MHz
+.param rp = {q*2*3.14159265*4.04e6*4.7u}
+Ls tank tref 4.7u
+Cs tank tref 330p
+Rp tank tref {rp}
+
+* Rp's thermal noise at 300 K, a seeded Gaussian sequence of 20 ns steps
+.param inoise = {sqrt(4*1.380649e-23*300/rp/(2*20n))}
+Inoise tank tref dc 0 trrandom(2 20n 0 {inoise} 0)
+
+* Reference sink, a mirror output set up from a bench supply of its own
+Vbench vbench 0 2.0
+Iref_set vbench iref_gate 10u
+XMref_diode iref_gate iref_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMref_sink iref iref_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Enable from 2 us to t_off, 2 ns edges through 100 Ohm
+Ven en_set 0 pwl(0 0 2u 0 2.002u {vddd} {t_off} {vddd} {t_off + 2n} 0)
+Ren en_set en 100
+
+* Code 63 while enabled and 0 after, as the sequencer's OFF state, each line through 100 Ohm
+Rm0 en_set m0 100
+Rm1 en_set m1 100
+Rm2 en_set m2 100
+Rm3 en_set m3 100
+Re0 en_set e0 100
+Re1 en_set e1 100
+Cm0 m0 0 30f
+Cm1 m1 0 30f
+Cm2 m2 0 30f
+Cm3 m3 0 30f
+Ce0 e0 0 20f
+Ce1 e1 0 20f
+
+* Blocks
+Xbias iref en ib_dac ib_det ib_sq ib_cl tref ena ena_b vdda vddd 0 lacoil_bias
+Xdac ib_dac e0 e1 ena vb_cs vb_cas vdda 0 lacoil_dac
+Xcore tank src tref vb_cs vb_cas m0 m1 m2 m3 vdda 0 lacoil_core
+Xclamp tank src tref ib_cl ena ena_b vdda 0 lacoil_clamp
+
+* Loads on the detector's and squarer's bias lines
+XMload_det ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload_sq ib_sq ib_sq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Wire estimates between blocks, as in the top level
+Cw_tank tank 0 0.5p
+Cw_src src 0 0.3p
+Cw_tref tref 0 0.5p
+Cw_ibcl ib_cl 0 50f
+
+.control
+set num_threads=1
+save v(tank) v(tref) v(src) v(vdda) v(en)
+save @m.xclamp.xmrt.msky130_fd_pr__nfet_01v8[id] @m.xclamp.xmrs.msky130_fd_pr__nfet_01v8[id]
+tran 4n $&t_end 0 4n
+echo "EN falls at $&t_off s, run ends at $&t_end s"
+
+* Find the fall of EN and the end of the discharge
+* The discharge ends once TREF and the tank's ring are both within 50 mV of VSS. From there TANK rests near
+* VSS with the supply across the core's gate and drain, which is printed on its own as rest_stress_v.
+* A tank that never comes to rest leaves the window open to the end of the run.
+meas tran t_fall when v(en)=0.5 fall=1
+let excursion = abs(v(tank)) + abs(v(tref))
+let t_empty = t_end
+meas tran t_empty when excursion=0.05 fall=last
+
+* Take the excursions from the fall of EN
+let gate_drain = abs(v(vdda) - v(tank))
+let gate_source = abs(v(tank) - v(src))
+meas tran drain_max max gate_drain from=t_fall to=t_empty
+meas tran source_max max gate_source from=t_fall to=t_empty
+meas tran rest_max max gate_drain from=t_empty to=$&t_end
+meas tran tank_low min v(tank) from=t_fall to=$&t_end
+meas tran src_low min v(src) from=t_fall to=$&t_end
+let last_cycle = t_off - 1u
+meas tran peak_before max v(tank) from=$&last_cycle to=$&t_off
+
+* Take the release switches' leakage over the last 2 us before the fall, at full scale
+* Here the troughs reach within 0.1 V of VSS, below every regulated operating point.
+let leak_start = t_off - 2u
+let release_tank = abs(@m.xclamp.xmrt.msky130_fd_pr__nfet_01v8[id])
+let release_src = abs(@m.xclamp.xmrs.msky130_fd_pr__nfet_01v8[id])
+meas tran leak_tank max release_tank from=$&leak_start to=$&t_off
+meas tran leak_src max release_src from=$&leak_start to=$&t_off
+
+* Take SRC at the end of the power-down, averaged over its last 0.5 us
+let end_window = t_end - 0.5u
+meas tran src_end avg v(src) from=$&end_window to=$&t_end
+meas tran tank_end avg v(tank) from=$&end_window to=$&t_end
+let gate_stress_v = max(drain_max, source_max)
+let empty_us = 1e6*(t_empty - t_fall)
+echo "tank_min_v = $&tank_low"
+echo "src_min_v = $&src_low"
+echo "gate_stress_v = $&gate_stress_v"
+echo "gate_drain_v = $&drain_max"
+echo "gate_source_v = $&source_max"
+echo "rest_stress_v = $&rest_max"
+echo "src_end_v = $&src_end"
+echo "tank_end_v = $&tank_end"
+echo "tank_peak_before_v = $&peak_before"
+echo "discharge_us = $&empty_us"
+let leak_tank_na = 1e9*leak_tank
+let leak_src_na = 1e9*leak_src
+echo "release_tank_leak_na = $&leak_tank_na"
+echo "release_src_leak_na = $&leak_src_na"
+.endc
+.end
