@@ -127,8 +127,10 @@ Cw_ob OB VSS 5f $ wire estimate
 
 * EN level shifter to VDDA
 .subckt lacoil_bias_shift EN ENA ENA_B VDDA VDDD VSS
-* invert EN on VDDD
-XMDP END EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.25 for 125 C leakage
+* invert EN on VDDA
+* Run the inverter on VDDA, so that EN low turns the macro off whatever VDDD is. Its pull-up is a
+* high-Vt PMOS, because EN high is only VDDD, up to 0.4 V below VDDA, and a standard PMOS would stay half on.
+XMDP END EN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the comparator's CLK pull-up, one gate load
 XMDN END EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 0.25 for 125 C leakage
 
 * cross-coupled latch on VDDA
