@@ -21,10 +21,12 @@ def main():
     logic = 0.5 * float(columns["v(vddd)"][-1])
     end = float(t[-1])
 
-    # Find the last enable and the ready after it
+    # Find the first enable, the last enable and the ready after it
+    first_enable = wake.first_rise(t, columns["v(en)"], logic)
     enable = wake.last_rise(t, columns["v(en)"], logic)
     ready = wake.first_rise_after(t, columns["v(ready)"], logic, enable)
-    print(f"enable at {enable * 1e6:.3f} us, ready at {ready * 1e6:.3f} us")
+    print(f"first enable at {first_enable * 1e6:.3f} us, last enable at {enable * 1e6:.3f} us, "
+          f"ready at {ready * 1e6:.3f} us")
 
     # Take the final amplitude from the last cycles and the wake-up from the envelope
     peak_times, peaks = waveform.cycle_peaks(t, tank, tref)
@@ -44,14 +46,15 @@ def main():
     noosc = int(columns["v(noosc)"][-1] > logic)
     ripple = 1e3 * wake.half_swing(t, tref, end - WINDOW, end)
     late = t > end - WINDOW
-    # Take SRC's trough, which the compliance bench's compliance_v is to be read against
-    source_min = float(src[late].min())
-    after = t > enable
+    # Take SRC's trough in the final window, which the compliance bench's compliance_v is to be read against
+    source_trough = float(src[late].min())
 
-    # Open the stress window once TREF leaves VSS
-    # Until then the core rests as in power-down, with TANK at VSS and the supply itself across its gate and
-    # drain. The rest is printed on its own, because charge from the enable edge moves it by microvolts.
-    powered = t > wake.first_rise_after(t, tref, REST_V, enable)
+    # Open the stress and minimum windows at the first enable, so that a power-down inside the run counts
+    # The stress window opens once TREF first leaves VSS. Until then the core rests as in power-down, with TANK
+    # at VSS and the supply itself across its gate and drain. The rest is printed on its own, because charge
+    # from the enable edge moves it by microvolts.
+    after = t > first_enable
+    powered = t > wake.first_rise_after(t, tref, REST_V, first_enable)
     gate_drain = abs(tank - vdda)[powered].max()
     gate_source = abs(tank - src)[powered].max()
     rest = float(abs(tank - vdda)[after & ~powered].max())
@@ -72,7 +75,8 @@ def main():
         "code": code,
         "noosc": noosc,
         "tref_ripple_mv": ripple,
-        "src_min_v": source_min,
+        "src_trough_v": source_trough,
+        "src_min_v": float(src[after].min()),
         "tank_max_v": float(tank[after].max()),
         "tank_min_v": float(tank[after].min()),
         "gate_stress_v": float(max(gate_drain, gate_source)),

@@ -43,6 +43,14 @@ def time_average(t, y, start, stop):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))
 
 
+def first_rise(t, v, level):
+    """Time of the first rising crossing of level, which raises when there is none."""
+    crossings = waveform.rising_crossings(t, v, level)
+    if crossings.size == 0:
+        raise ValueError("the signal never rises through its level")
+    return float(crossings[0])
+
+
 def last_rise(t, v, level):
     """Time of the last rising crossing of level, which raises when there is none."""
     crossings = waveform.rising_crossings(t, v, level)

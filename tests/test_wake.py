@@ -37,12 +37,15 @@ def test_rises():
     v = np.where((t > 2.0) & (t < 4.0) | (t > 6.05), 1.8, 0.0)
     print("pulses rise near 2 and 6.05")
     assert wake.last_rise(t, v, 0.9) == pytest.approx(6.05, abs=0.01)
+    assert wake.first_rise(t, v, 0.9) == pytest.approx(2.0, abs=0.01)
     assert wake.first_rise_after(t, v, 0.9, 1.0) == pytest.approx(2.0, abs=0.01)
     assert wake.first_rise_after(t, v, 0.9, 3.0) == pytest.approx(6.05, abs=0.01)
     with pytest.raises(ValueError):
         wake.first_rise_after(t, v, 0.9, 7.0)
     with pytest.raises(ValueError):
         wake.last_rise(t, np.zeros_like(t), 0.9)
+    with pytest.raises(ValueError):
+        wake.first_rise(t, np.zeros_like(t), 0.9)
 
 
 def envelope(settle_at, final=0.5, start=1.0):
