@@ -313,3 +313,28 @@ the job server through MAKEFLAGS. The stock flow's synthesis rule names 1_2_yosy
 targets of one recipe without grouping them, so the inner make ran that recipe twice at once in one folder.
 With MAKEFLAGS=-j2 set by hand, the old script failed in the same way. flow/run.py now removes MAKEFLAGS, MFLAGS
 and MAKELEVEL from the flow's environment, and the same test closed with the figures of a plain run.
+
+## Power-down left TANK and SRC below VSS
+With nothing but the discharge switch on TREF, the pdentry bench (EN falling 12 us after it rose, at code 63)
+found the tank still ringing when C_T was empty. At Q 40 TANK fell to -0.575 V at tt, -0.620 V at ss_cold and
+-0.449 V at ff_hot, and the core's gate-drain voltage reached 2.38, 2.22 and 2.45 V. SRC fell to -0.22 to
+-0.41 V at tt and ss_cold, and at the end of 20 us of power-down it was still at -0.27 V (tt, Q 10) and
+-0.37 V (ss_cold, Q 10), where the tail's drain junctions held it. At ff_hot, Q 40 SRC ended at +0.078 V,
+above the 50 mV allowed. lacoil_clamp now releases TANK and SRC to TREF on ENA_B. TANK and SRC then stay
+within 11 uV below VSS at every corner and Q, end within 0.3 mV of it, and the gate stress is 1.57 to 1.97 V.
+
+## Release switch of 1 um
+A TANK release switch of 1 um (and one of 0.42 um) on the same finger length let TANK reach -0.19 V (and
+-0.44 V) at ss_cold, Q 40, where VDDA - TREF is only 0.35 V and the switch turns on late in the discharge.
+2.5 um kept TANK within 5 uV of VSS. The switches are one 5 um finger each.
+
+## Power-down stress window closed on TREF alone
+The pdentry bench first ended its stress window when TREF fell through 50 mV. At ff_hot, Q 40, without the
+release switches, the tank then still rang about VSS with 0.4 V of amplitude, and the rest printed after the
+window read 2.42 V. The window now stays open until TREF and the tank are both within 50 mV of VSS.
+
+## EN level shifter held ENA with VDDD off
+The shift bench lowers VDDD and EN together with the macro enabled. With the input inverter on VDDD, both
+inputs of the latch went low and ENA stayed at VDDA at every corner. In the pd bench at ff_hot the macro then
+drew 874 uA from VDDA with EN and VDDD at 0 V. The inverter now runs on VDDA with a high-Vt pull-up, and ENA
+falls to VSS. The same case draws 0.486 uA.
