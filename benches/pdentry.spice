@@ -72,17 +72,16 @@ Cw_ibcl ib_cl 0 50f
 .control
 set num_threads=1
 save v(tank) v(tref) v(src) v(vdda) v(en)
-save @m.xclamp.xmrt.msky130_fd_pr__nfet_01v8[id] @m.xclamp.xmrs.msky130_fd_pr__nfet_01v8[id]
+save @m.xclamp.xmrt.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xclamp.xmrs.msky130_fd_pr__nfet_01v8[id]
 tran 4n $&t_end 0 4n
 echo "EN falls at $&t_off s, run ends at $&t_end s"
 
 * Find the fall of EN and the end of the discharge
 * The discharge ends once TREF and the tank's ring are both within 50 mV of VSS. From there TANK rests near
 * VSS with the supply across the core's gate and drain, which is printed on its own as rest_stress_v.
-* A tank that never comes to rest leaves the window open to the end of the run.
+* The last such crossing is taken, so a tank that rings on keeps the window open.
 meas tran t_fall when v(en)=0.5 fall=1
 let excursion = abs(v(tank)) + abs(v(tref))
-let t_empty = t_end
 meas tran t_empty when excursion=0.05 fall=last
 
 * Take the excursions from the fall of EN
@@ -99,7 +98,7 @@ meas tran peak_before max v(tank) from=$&last_cycle to=$&t_off
 * Take the release switches' leakage over the last 2 us before the fall, at full scale
 * Here the troughs reach within 0.1 V of VSS, below every regulated operating point.
 let leak_start = t_off - 2u
-let release_tank = abs(@m.xclamp.xmrt.msky130_fd_pr__nfet_01v8[id])
+let release_tank = abs(@m.xclamp.xmrt.msky130_fd_pr__nfet_g5v0d10v5[id])
 let release_src = abs(@m.xclamp.xmrs.msky130_fd_pr__nfet_01v8[id])
 meas tran leak_tank max release_tank from=$&leak_start to=$&t_off
 meas tran leak_src max release_src from=$&leak_start to=$&t_off

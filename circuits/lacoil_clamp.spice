@@ -22,10 +22,12 @@ XMoff IB_CL ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0
 * With ENA_B at VDDA before TREF falls, they conduct only where TANK or SRC lies well below TREF, so they
 * clamp the trough and lift SRC. As the discharge switch empties C_T they turn fully on and carry TANK and
 * SRC down with TREF. In operation their gates sit at VSS under terminals at 0.3 V or more.
+* The TANK switch is a 5 V device, because its gate sits at VSS under TANK's crest, up to 2.63 V in START
+* at ss_cold, Q 40.
 * Holding SRC at VSS leaves the core device at zero V_GS under VDDA in power-down, which adds about 0.3 uA
 * of its leakage at ff, 125 C to the power-down current.
-XMrt TANK ENA_B TREF VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one clamp finger, TANK stays within 10 uV of VSS at ss_cold, Q 40, where 1 um lets it reach -0.19 V
-XMrs SRC ENA_B TREF VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XMrt, SRC within 10 uV of VSS at ss_cold, Q 40
+XMrt TANK ENA_B TREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4 $ TANK within 10 uV of VSS at ss_cold, Q 40, where one finger lets it reach -0.1 V
+XMrs SRC ENA_B TREF VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one clamp finger, SRC within 10 uV of VSS at ss_cold, Q 40
 
 * Wire estimates
 Cw_gate IB_CL VSS 20f $ wire estimate

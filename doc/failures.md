@@ -323,10 +323,15 @@ found the tank still ringing when C_T was empty. At Q 40 TANK fell to -0.575 V a
 above the 50 mV allowed. lacoil_clamp now releases TANK and SRC to TREF on ENA_B. TANK and SRC then stay
 within 11 uV below VSS at every corner and Q, end within 0.3 mV of it, and the gate stress is 1.57 to 1.97 V.
 
-## Release switch of 1 um
-A TANK release switch of 1 um (and one of 0.42 um) on the same finger length let TANK reach -0.19 V (and
+## Release switch sizes and the crest on TANK
+A core-oxide TANK release switch of 1 um (and one of 0.42 um) at L 0.15 let TANK reach -0.19 V (and
 -0.44 V) at ss_cold, Q 40, where VDDA - TREF is only 0.35 V and the switch turns on late in the discharge.
-2.5 um kept TANK within 5 uV of VSS. The switches are one 5 um finger each.
+2.5 um and 5 um kept TANK within 5 uV of VSS. The switch's gate sits at VSS in operation, though, and the
+start bench puts TANK's crest at 2.63 V at ss_cold, Q 40 (2.42 V at tt), so the core-oxide device would carry
+more than 2 V from gate to drain through every START. The TANK switch is now a 5 V NMOS
+(nfet_g5v0d10v5, L 0.5). One 5 um finger of it let TANK reach -0.096 V at ss_cold, Q 40, and four fingers
+keep it within 4 uV of VSS. The SRC switch stays a core-oxide finger of 5 um, since SRC's crest stays below
+1.4 V.
 
 ## Power-down stress window closed on TREF alone
 The pdentry bench first ended its stress window when TREF fell through 50 mV. At ff_hot, Q 40, without the
