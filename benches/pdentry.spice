@@ -5,15 +5,18 @@ lacoil power-down entry with the tank ringing
 .include $ROOT/circuits/lacoil_clamp.spice
 .param q=40
 
-* Fall of EN, 12 us after it rose
-* At Q 40 the tank has grown at full scale onto the clamp by then, in the middle of START.
-* At Q 10 the code stays at full scale too. START holds code 63 for at least 18 cycles before it reads CMP,
-* and at Q 10 (2 Rp C about 1.2 us) the tank settles on the clamp within them, with a larger amplitude and
-* a deeper ring-down than at the regulated code.
-.param t_off = 14u
+* Fall of EN
+* At Q 40 EN falls 12 us after it rose, in the middle of START, with the tank grown at full scale onto the
+* clamp. At Q 10 the code is 49, the regulated code at tt and ss_cold (51 at ff_hot), and EN falls 40 us
+* after it rose, with the amplitude settled. Full scale at Q 10 gave a lower TANK on the clamp without the
+* release switches (-0.036 V against -0.016 V at tt), but left SRC higher (-0.31 V against -0.38 V at tt and
+* -0.41 V against -0.48 V at ss_cold), and SRC is the node that has no path down.
+.param code = {q > 25 ? 63 : 49}
+.param t_off = {q > 25 ? 14u : 42u}
 .param t_end = {t_off + 20u}
 .csparam t_off = {t_off}
 .csparam t_end = {t_end}
+.csparam code_set = {code}
 
 * Supplies
 Vdda vdda 0 {vdd}
@@ -39,13 +42,25 @@ XMref_sink iref iref_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd
 Ven en_set 0 pwl(0 0 2u 0 2.002u {vddd} {t_off} {vddd} {t_off + 2n} 0)
 Ren en_set en 100
 
-* Code 63 while enabled and 0 after, as the sequencer's OFF state, each line through 100 Ohm
-Rm0 en_set m0 100
-Rm1 en_set m1 100
-Rm2 en_set m2 100
-Rm3 en_set m3 100
-Re0 en_set e0 100
-Re1 en_set e1 100
+* Code while enabled and 0 after, as the sequencer's OFF state, each line through 100 Ohm
+.param b0 = {floor(code/1) - 2*floor(code/2)}
+.param b1 = {floor(code/2) - 2*floor(code/4)}
+.param b2 = {floor(code/4) - 2*floor(code/8)}
+.param b3 = {floor(code/8) - 2*floor(code/16)}
+.param b4 = {floor(code/16) - 2*floor(code/32)}
+.param b5 = {floor(code/32)}
+Bm0 m0_set 0 v = {b0}*v(en_set)
+Bm1 m1_set 0 v = {b1}*v(en_set)
+Bm2 m2_set 0 v = {b2}*v(en_set)
+Bm3 m3_set 0 v = {b3}*v(en_set)
+Be0 e0_set 0 v = {b4}*v(en_set)
+Be1 e1_set 0 v = {b5}*v(en_set)
+Rm0 m0_set m0 100
+Rm1 m1_set m1 100
+Rm2 m2_set m2 100
+Rm3 m3_set m3 100
+Re0 e0_set e0 100
+Re1 e1_set e1 100
 Cm0 m0 0 30f
 Cm1 m1 0 30f
 Cm2 m2 0 30f
@@ -92,8 +107,12 @@ meas tran source_max max gate_source from=t_fall to=t_empty
 meas tran rest_max max gate_drain from=t_empty to=$&t_end
 meas tran tank_low min v(tank) from=t_fall to=$&t_end
 meas tran src_low min v(src) from=t_fall to=$&t_end
+* Take the crest over the last microsecond before the fall and 5 us earlier, which show the settling
 let last_cycle = t_off - 1u
+let early_start = t_off - 6u
+let early_stop = t_off - 5u
 meas tran peak_before max v(tank) from=$&last_cycle to=$&t_off
+meas tran peak_early max v(tank) from=$&early_start to=$&early_stop
 
 * Take the release switches' leakage over the last 2 us before the fall, at full scale
 * Here the troughs reach within 0.1 V of VSS, below every regulated operating point.
@@ -118,7 +137,9 @@ echo "rest_stress_v = $&rest_max"
 echo "src_end_v = $&src_end"
 echo "tank_end_v = $&tank_end"
 echo "tank_peak_before_v = $&peak_before"
+echo "tank_peak_early_v = $&peak_early"
 echo "discharge_us = $&empty_us"
+echo "code = $&code_set"
 let leak_tank_na = 1e9*leak_tank
 let leak_src_na = 1e9*leak_src
 echo "release_tank_leak_na = $&leak_tank_na"

@@ -315,13 +315,14 @@ With MAKEFLAGS=-j2 set by hand, the old script failed in the same way. flow/run.
 and MAKELEVEL from the flow's environment, and the same test closed with the figures of a plain run.
 
 ## Power-down left TANK and SRC below VSS
-With nothing but the discharge switch on TREF, the pdentry bench (EN falling 12 us after it rose, at code 63)
-found the tank still ringing when C_T was empty. At Q 40 TANK fell to -0.575 V at tt, -0.620 V at ss_cold and
--0.449 V at ff_hot, and the core's gate-drain voltage reached 2.38, 2.22 and 2.45 V. SRC fell to -0.22 to
--0.41 V at tt and ss_cold, and at the end of 20 us of power-down it was still at -0.27 V (tt, Q 10) and
--0.37 V (ss_cold, Q 10), where the tail's drain junctions held it. At ff_hot, Q 40 SRC ended at +0.078 V,
+With nothing but the discharge switch on TREF, the pdentry bench found the tank still ringing when C_T was
+empty. With EN falling in START at Q 40, TANK fell to -0.575 V at tt, -0.620 V at ss_cold and -0.449 V at
+ff_hot, and the core's gate-drain voltage reached 2.38, 2.22 and 2.45 V. With EN falling at the settled
+code 49 at Q 10, SRC fell to -0.38 V at tt and -0.48 V at ss_cold, and at the end of 20 us of power-down it
+was still at -0.29 and -0.39 V, held by the tail's drain junctions. At ff_hot, Q 40 SRC ended at +0.078 V,
 above the 50 mV allowed. lacoil_clamp now releases TANK and SRC to TREF on ENA_B. TANK and SRC then stay
-within 11 uV below VSS at every corner and Q, end within 0.3 mV of it, and the gate stress is 1.57 to 1.97 V.
+within 11 uV below VSS at every corner and Q, end within 0.3 mV of it, and the gate stress is 1.58 to
+1.98 V.
 
 ## Release switch sizes and the crest on TANK
 A core-oxide TANK release switch of 1 um (and one of 0.42 um) at L 0.15 let TANK reach -0.19 V (and
