@@ -331,8 +331,8 @@ A core-oxide TANK release switch of 1 um (and one of 0.42 um) at L 0.15 let TANK
 start bench puts TANK's crest at 2.63 V at ss_cold, Q 40 (2.42 V at tt), so the core-oxide device would carry
 more than 2 V from gate to drain through every START. The TANK switch is now a 5 V NMOS
 (nfet_g5v0d10v5, L 0.5). One 5 um finger of it let TANK reach -0.096 V at ss_cold, Q 40, and four fingers
-keep it within 4 uV of VSS. The SRC switch stays a core-oxide finger of 5 um, since SRC's crest stays below
-1.4 V.
+keep it within 4 uV of VSS. The SRC switch stays a core-oxide finger of 5 um, since SRC's crest stays near
+1.4 V (1.41 V at ss_cold, Q 40).
 
 ## Power-down stress window closed on TREF alone
 The pdentry bench first ended its stress window when TREF fell through 50 mV. At ff_hot, Q 40, without the
