@@ -365,3 +365,34 @@ follows the resistor alone. The trefloop bench then gave TREF 27 mV higher at tt
 The phase-noise bench sums the bias block's devices by instance name and fails on a device that no source
 claims. The new replica current source is therefore a subcircuit instance that keeps the name XMR1, so its
 devices count as TREF noise without a change to the bench's lists.
+
+## Power-down left TANK and SRC below VSS
+With nothing but the discharge switch on TREF, the pdentry bench found the tank still ringing when C_T was
+empty. With EN falling in START at Q 40, TANK fell to -0.575 V at tt, -0.620 V at ss_cold and -0.449 V at
+ff_hot, and the core's gate-drain voltage reached 2.38, 2.22 and 2.45 V. With EN falling at the settled
+code 49 at Q 10, SRC fell to -0.38 V at tt and -0.48 V at ss_cold, and at the end of 20 us of power-down it
+was still at -0.29 and -0.39 V, held by the tail's drain junctions. At ff_hot, Q 40 SRC ended at +0.078 V,
+above the 50 mV allowed. lacoil_clamp now releases TANK and SRC to TREF on ENA_B. TANK and SRC then stay
+within 11 uV below VSS at every corner and Q, end within 0.3 mV of it, and the gate stress is 1.58 to
+1.98 V.
+
+## Release switch sizes and the crest on TANK
+A core-oxide TANK release switch of 1 um (and one of 0.42 um) at L 0.15 let TANK reach -0.19 V (and
+-0.44 V) at ss_cold, Q 40, where VDDA - TREF is only 0.35 V and the switch turns on late in the discharge.
+2.5 um and 5 um kept TANK within 5 uV of VSS. The switch's gate sits at VSS in operation, though, and the
+start bench puts TANK's crest at 2.63 V at ss_cold, Q 40 (2.42 V at tt), so the core-oxide device would carry
+more than 2 V from gate to drain through every START. The TANK switch is now a 5 V NMOS
+(nfet_g5v0d10v5, L 0.5). One 5 um finger of it let TANK reach -0.096 V at ss_cold, Q 40, and four fingers
+keep it within 4 uV of VSS. The SRC switch stays a core-oxide finger of 5 um, since SRC's crest stays near
+1.4 V (1.41 V at ss_cold, Q 40).
+
+## Power-down stress window closed on TREF alone
+The pdentry bench first ended its stress window when TREF fell through 50 mV. At ff_hot, Q 40, without the
+release switches, the tank then still rang about VSS with 0.4 V of amplitude, and the rest printed after the
+window read 2.42 V. The window now stays open until TREF and the tank are both within 50 mV of VSS.
+
+## EN level shifter held ENA with VDDD off
+The shift bench lowers VDDD and EN together with the macro enabled. With the input inverter on VDDD, both
+inputs of the latch went low and ENA stayed at VDDA at every corner. In the pd bench at ff_hot the macro then
+drew 874 uA from VDDA with EN and VDDD at 0 V. The inverter now runs on VDDA with a high-Vt pull-up, and ENA
+falls to VSS. The same case draws 0.486 uA.
