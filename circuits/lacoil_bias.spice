@@ -10,20 +10,34 @@ XSHIFT EN ENA ENA_B VDDA VDDD VSS lacoil_bias_shift
 
 * series switch and pin clamp
 * The switch's gate sits two V_GS up, so at high VDDA it also cascodes the pin near one V_GS, the sink's own drain level.
-XMSER PC VSER IREF VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five times XMVA, same density
+XMSER PCD VSER IREF VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five times XMVA, same density
 XMPIN IREF ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds 10 uA near VSS, L 0.5 for 125 C leakage
 
 * mirror input, self-biased cascode
 * Every branch is built from 2 uA units repeated with m, so that ratios hold at every corner.
 * The mirror device is long for its output resistance; the cascode is four times wider so that it stays in weak inversion
 * and the mirror device keeps 0.2 V or more of V_SD with only 75 mV across XRC.
-XMD1 ND PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5 $ 10 uA, lvt for 1.6 V headroom
-XMD2 PG PC ND VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=5 m=5 $ cascode unit
-XRC PG PC VSS sky130_fd_pr__res_high_po w=0.35 l=7.35 $ 7.5 kOhm, cascode gate 75 mV below the mirror gate
+XMD1 ND PGD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5 $ 10 uA, lvt for 1.6 V headroom
+XMD2 PGD PCD ND VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=5 m=5 $ cascode unit
+XRC PGD PCD VSS sky130_fd_pr__res_high_po w=0.35 l=7.35 $ 7.5 kOhm, cascode gate 75 mV below the mirror gate
+
+* mirror gate filter toward the output branches
+* Filter both gate lines, because the reference's flicker reaches the tail and TREF through them and sets
+* the phase noise at 10 kHz offset. The cascode gate needs it too: the mirror devices sit near the triode edge,
+* so their current follows the cascode's source.
+XRF PGD PG VSS lacoil_bias_gate_resistor
+XCF PG VDDA lacoil_bias_gate_cap
+XRFC PCD PC VSS lacoil_bias_gate_resistor
+
+* filter bypass until the search starts
+* The bypass shorts XRF from EN until its timer runs out, about 12 us later, so that wake-up is not slowed.
+* It closes again as soon as EN falls, so that PG reaches VDDA through it.
+XBYPASS PGD PG PCD PC ENA_B VDDA VSS lacoil_bias_bypass
 
 * gate lines off
-XMPG PG ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up only, L 0.5 for leakage
-XMPC PC ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up only, L 0.5 for leakage
+* PG and PC reach VDDA through the bypass. A pull-up on either would leak across its resistor at 125 C.
+XMPG PGD ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up only, L 0.5 for leakage
+XMPC PCD ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up only, L 0.5 for leakage
 
 * IB_DAC, 40 uA
 XMA1 NA PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=20 m=20 $ 20 units
@@ -123,6 +137,7 @@ Cw_ena ENA VSS 50f $ wire estimate
 Cw_enab ENA_B VSS 30f $ wire estimate
 Cw_tr TR VSS 5f $ wire estimate
 Cw_ob OB VSS 5f $ wire estimate
+Cw_pg PG VSS 50f $ wire estimate
 .ends lacoil_bias_core
 
 * EN level shifter to VDDA
@@ -152,3 +167,66 @@ Cw_lsb LSB VSS 2f $ wire estimate
 .subckt lacoil_bias_tcap TREF VSS
 XMC VSS TREF VSS VSS sky130_fd_pr__nfet_01v8 w=13200 l=20 nf=132 ad=3828 as=3828 pd=26476.56 ps=26476.56
 .ends lacoil_bias_tcap
+
+* Gate line filter resistor, 12 MOhm of res_high_po in thirty 400 um segments
+.subckt lacoil_bias_gate_resistor A B VSS
+XR1 A N1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR2 N1 N2 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR3 N2 N3 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR4 N3 N4 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR5 N4 N5 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR6 N5 N6 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR7 N6 N7 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR8 N7 N8 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR9 N8 N9 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR10 N9 N10 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR11 N10 N11 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR12 N11 N12 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR13 N12 N13 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR14 N13 N14 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR15 N14 N15 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR16 N15 N16 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR17 N16 N17 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR18 N17 N18 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR19 N18 N19 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR20 N19 N20 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR21 N20 N21 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR22 N21 N22 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR23 N22 N23 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR24 N23 N24 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR25 N24 N25 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR26 N25 N26 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR27 N26 N27 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR28 N27 N28 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR29 N28 N29 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR30 N29 B VSS sky130_fd_pr__res_high_po w=0.35 l=400
+.ends lacoil_bias_gate_resistor
+
+* Mirror gate filter capacitor, 2500 um2 of low-V_T PMOS gate to VDDA
+* The gate sits only 0.6 to 0.85 V below VDDA, where the channel is weakly inverted and gives about 10 pF.
+.subckt lacoil_bias_gate_cap PG VDDA
+XMC VDDA PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=125 l=20 nf=25 ad=18.1 as=18.1 pd=131 ps=131
+.ends lacoil_bias_gate_cap
+
+
+* Filter bypass, transmission gates held on by a timer that a quarter unit of the mirror charges
+.subckt lacoil_bias_bypass PGD PG PCD PC ENA_B VDDA VSS
+* PG sits mid-rail at ss_cold, where either device alone barely turns on: use both, the PMOS with its
+* n-well on the mirror's side, so that no body effect raises its threshold.
+XMBP PGD HOLD PG PGD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ well on PGD
+XMBN PGD TIMER_B PG VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt, shortest L
+XMBPC PCD HOLD PC PCD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ as XMBP
+XMBNC PCD TIMER_B PC VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XMBN
+
+* timer ramp
+XMTI TIMER PGD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter unit, 0.5 uA
+XMC VDDA TIMER VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=70 l=20 nf=14 ad=10.15 as=10.15 pd=77 ps=77 $ 12 pF, inverted while TIMER is below VDDA/2
+XMTR TIMER ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset, L 0.5 for leakage
+
+* two inverters to the switch gate
+XMP1 TIMER_B TIMER VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, for little crowbar current on the slow ramp
+XMN1 TIMER_B TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, for little crowbar current on the slow ramp
+XMP2 HOLD TIMER_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum logic
+XMN2 HOLD TIMER_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic
+Cw_hold HOLD VSS 5f $ wire estimate
+.ends lacoil_bias_bypass

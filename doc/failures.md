@@ -313,3 +313,31 @@ the job server through MAKEFLAGS. The stock flow's synthesis rule names 1_2_yosy
 targets of one recipe without grouping them, so the inner make ran that recipe twice at once in one folder.
 With MAKEFLAGS=-j2 set by hand, the old script failed in the same way. flow/run.py now removes MAKEFLAGS, MFLAGS
 and MAKELEVEL from the flow's environment, and the same test closed with the figures of a plain run.
+
+## Mirror gate filter bypassed by a PMOS alone
+The first bypass of the mirror gate filter was one low-V_T PMOS with its n-well on VDDA and its gate on the
+timer's output. At ss_cold, 1.6 V, the gate line sits only about 0.8 V above VSS, and the body effect left the
+switch barely on. The 12 MOhm filter then stayed in the path during wake-up, and TREF took 10.8 us to come
+within 10 mV, against 7.4 us without the filter and a 10 us limit. The bypass is now a transmission gate whose
+PMOS has its n-well on the mirror's side of the switch, and TREF settles in 8.3 us there.
+
+## Cascode gate left unfiltered
+With the filter on the mirror gate alone, the reference's gain to the tail current at 10 kHz stopped falling
+near 6.3 (31 at DC) however large the filter was made (4 to 12 MOhm, 10 to 20 pF). The mirror devices sit
+near their triode edge, so their current follows the cascode's source, and the cascode gate carries the
+reference's noise unfiltered. The cascode gate now has its own 12 MOhm in series, with the cascode gates'
+own capacitance as the filter's capacitor, and the gain fell to 4.6.
+
+## Gate filter without its capacitor
+A 12 MOhm gate filter that relied on the mirror devices' gate capacitance alone put 245 pA/rtHz of its own
+thermal noise into the tail current at 10 kHz, more than the 204 pA that was left of the reference's flicker.
+Below the filter's corner a resistor's noise at the gate falls only as 1/(C sqrt(R)). The mirror gate now has
+2500 um2 of low-V_T PMOS gate to VDDA, about 10 pF where the gate sits, and the resistor adds 49 pA.
+
+## Exponent replica as series strings
+To give the DAC's exponent replica four times the unit's gate area at the unit's current, each replica slot
+was built as two strings of two unit current sources in series, each with the unit's switch and cascode. A
+string of two is not a unit cell: the range went from 15.49 to 16.73 and the largest step from 6.25 to
+6.75 % at tt (dac bench, no mismatch), because the exponent ratios rest on the slots being exact unit cells at
+every current. The change was taken back. Four times the area in unit cells at the unit's density needs four
+times the replica's current, 160 uA of IB_DAC, which the bias block does not give.
