@@ -30,9 +30,9 @@ XCF PG VDDA lacoil_bias_gate_cap
 XRFC PCD PC VSS lacoil_bias_gate_resistor
 
 * filter bypass until the search starts
-* The bypass shorts XRF from EN until its timer runs out, about 12 us later, so that wake-up is not slowed.
-* It closes again as soon as EN falls, so that PG reaches VDDA through it.
-XBYPASS PGD PG PCD PC ENA_B VDDA VSS lacoil_bias_bypass
+* The bypass shorts both resistors from EN until its timer runs out, 12 to 15 us later, so that wake-up is
+* not slowed. It closes again within a microsecond of EN falling, and the gate lines reach VDDA through it.
+XBYPASS PGD PG PCD PC ENA ENA_B VDDA VSS lacoil_bias_bypass
 
 * gate lines off
 * PG and PC reach VDDA through the bypass. A pull-up on either would leak across its resistor at 125 C.
@@ -210,23 +210,33 @@ XMC VDDA PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=125 l=20 nf=25 ad=18.1 as=18
 
 
 * Filter bypass, transmission gates held on by a timer that a quarter unit of the mirror charges
-.subckt lacoil_bias_bypass PGD PG PCD PC ENA_B VDDA VSS
-* PG sits mid-rail at ss_cold, where either device alone barely turns on: use both, the PMOS with its
-* n-well on the mirror's side, so that no body effect raises its threshold.
-XMBP PGD HOLD PG PGD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ well on PGD
-XMBN PGD TIMER_B PG VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt, shortest L
-XMBPC PCD HOLD PC PCD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ as XMBP
-XMBNC PCD TIMER_B PC VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XMBN
+.subckt lacoil_bias_bypass PGD PG PCD PC ENA ENA_B VDDA VSS
+* The gate lines sit mid-rail at ss_cold, where either device alone barely turns on: use both, the PMOS with
+* its n-well on the mirror's side, so that no body effect raises its threshold. Keep them small and their
+* gates slow, because the channel charge left on PG at release relaxes only through the filter, over
+* hundreds of microseconds (1.3 mV, 0.6 % of the tail, with 10 um switches and a fast edge at ff_hot).
+XMBP PGD HOLD PG PGD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ well on PGD, small for little charge at release
+XMBN PGD TIMER_B PG VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, small for little charge at release
+XMBPC PCD HOLD PC PCD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMBP
+XMBNC PCD TIMER_B PC VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMBN
 
 * timer ramp
 XMTI TIMER PGD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter unit, 0.5 uA
 XMC VDDA TIMER VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=70 l=20 nf=14 ad=10.15 as=10.15 pd=77 ps=77 $ 12 pF, inverted while TIMER is below VDDA/2
 XMTR TIMER ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset, L 0.5 for leakage
 
-* two inverters to the switch gate
+* kick, a discharged capacitor shared with the gate line at EN
+* The kick removes most of the charge that the filter capacitor needs, which the 10 uA reference alone
+* would take 0.3 to 0.8 us to remove. It is sized so that PG never falls below its final level at ff_hot.
+XMK1 PGD ENA KICKM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on from EN
+XMK2 KICKM TIMER_B KICK VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on until the bypass opens
+XCK KICK VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF
+XMKR KICK ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ empties the kick in power-down
+
+* two inverters to the switch gates
 XMP1 TIMER_B TIMER VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, for little crowbar current on the slow ramp
 XMN1 TIMER_B TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, for little crowbar current on the slow ramp
-XMP2 HOLD TIMER_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum logic
+XMP2 HOLD TIMER_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, for a slow release
 XMN2 HOLD TIMER_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic
-Cw_hold HOLD VSS 5f $ wire estimate
+XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, with XMP2 a release over a few microseconds
 .ends lacoil_bias_bypass
