@@ -25,7 +25,8 @@ pnoise.OUTSIDE_SOURCES["bias_line"] += [pattern for pattern in FILTER_SOURCES
                                         if pattern not in pnoise.OUTSIDE_SOURCES["bias_line"]]
 
 # Sensitivity runs
-# Each run starts from its own operating point, so the bias is settled whatever its filters.
+# Each run holds one input moved from its own operating point on, so the bias is settled whatever its
+# filters and the sensitivities are DC ones.
 # The kick leaves the tank near its amplitude, and the window holds at least 40 cycles.
 # The maximum time step is fixed and binds at every point, so that every run takes the same steps.
 # The integration's phase error grows as the square of the step (about 150 ppm at 2 ns), but only its
