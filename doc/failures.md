@@ -341,3 +341,21 @@ string of two is not a unit cell: the range went from 15.49 to 16.73 and the lar
 6.75 % at tt (dac bench, no mismatch), because the exponent ratios rest on the slots being exact unit cells at
 every current. The change was taken back. Four times the area in unit cells at the unit's density needs four
 times the replica's current, 160 uA of IB_DAC, which the bias block does not give.
+
+## Tail noise read with the tank free
+The flicker bench's first noise deck held SRC with a voltage source and tied TANK to TREF through the
+inductor. TREF's noise then moved the core device's gate, and the core's current reached the source that
+read the tail: the reference's gain to the "tail" at 10 kHz read 13 instead of the mirror's 31, and the flicker
+estimate at tt read -135.5 instead of -130.0 dBc/Hz. The deck now holds TANK at TREF's running level too.
+
+## Bypass release left charge on the gate line
+With 10 um bypass switches and a gate edge of a few nanoseconds, the release left PG 1.8 mV above the
+mirror's own gate at ff_hot. The step relaxes only through the 12 MOhm filter, and the tail current stayed
+1.3 % off for the rest of the 60 us run. A slow edge on the PMOS gate alone still left 1.3 mV, since the diode
+does not absorb the channel's charge faster than the filter capacitor takes it. Switches of 2 um with a
+release over a few microseconds leave 0.14 % at ff_hot and 0.08 % at tt.
+
+## Kick switch gate left unconnected
+The first kick's switch took ENA, which was not a port of the bypass subcircuit, so its gate was a floating
+net of its own. The operating point failed (singular matrix, then gmin and source stepping) and ngspice went
+on from a transient operating point, and the kick did nothing. ENA is now a port of the bypass.
