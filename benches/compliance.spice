@@ -24,10 +24,17 @@ Ve1 e1 0 {vddd}
 .options gminsteps=2
 
 .control
-* Find SRC where the tail falls 1 % below its value at 0.45 V
-dc vsrc 0 0.6 0.002
-let full = -i(vsrc)
-let drop = full/full[225]
+* Find SRC where the tail falls 1 % below its value at 0.45 V, first in 25 mV steps, then in 2 mV steps
+* around the crossing
+dc vsrc 0.05 0.45 0.025
+let coarse = -i(vsrc)/(-i(vsrc)[16])
+meas dc coarse_v when coarse=0.99 cross=1
+let reference = -i(vsrc)[16]
+let low = coarse_v - 0.025
+let high = coarse_v + 0.025
+set reference = $&reference
+dc vsrc $&low $&high 0.002
+let drop = -i(vsrc)/$reference
 meas dc compliance_v when drop=0.99 cross=1
 .endc
 .end

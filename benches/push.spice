@@ -30,17 +30,22 @@ Xcmp_load cmp 0 0 vddd vddd cmp_in sky130_fd_sc_hd__buf_2
 * Start the tank near its amplitude with a 50 ns kick
 Ikick tref tank pulse(0 4.5m 0.2u 1n 1n 50n 1)
 
-* VDDA at 1.6 V, then stepped to 2.0 V at 22.5 us
-Vdda vdda 0 pwl(0 1.6 22.5u 1.6 23.5u 2.0)
+* VDDA at 1.6 V, then at 2.0 V in a second run
+* Each run starts from its own operating point. The bias mirror's gate lines are filtered with time constants
+* of about a hundred microseconds, so a stepped supply would measure their recovery, not the pushing.
+Vdda vdda 0 dc 1.6
 
 .control
-* Hold the maximum time step at 1 ns over the whole run, so that both frequency windows see the same small
-* integration error. At tt, 27 C, push_ppm read 4.22, 4.02 and 3.93 at 2, 1 and 0.5 ns, so halving 1 ns moves
-* it by 0.09 ppm.
+* Hold the maximum time step at 1 ns over both runs, so that both frequency windows see the same small
+* integration error. At tt, 27 C, push_ppm read 6.45 and 6.35 at 1 and 0.5 ns, so halving 1 ns moves it by
+* 0.10 ppm.
 set wr_singlescale
 set wr_vecnames
 save v(tank) v(tref)
-tran 4n 44u 0 1n
-wrdata push.dat v(tank) v(tref)
+tran 4n 22.5u 0 1n
+wrdata push_low.dat v(tank) v(tref)
+alter vdda = 2.0
+tran 4n 22.5u 0 1n
+wrdata push_high.dat v(tank) v(tref)
 .endc
 .end

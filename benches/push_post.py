@@ -8,9 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lacoil import waveform, wake  # noqa: E402
 
-# Frequency windows of 40 cycles, 9.5 and 8 us after the tank's kick and the supply step
-LOW_WINDOW = (10e-6, 22.5e-6)
-HIGH_WINDOW = (31.5e-6, 44e-6)
+# Frequency window of 40 cycles, 9.8 us after the tank's kick, in each supply's run
+WINDOW = (10e-6, 22.5e-6)
 
 
 def amplitude(t, tank, tref, window):
@@ -23,16 +22,18 @@ def amplitude(t, tank, tref, window):
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    columns = wake.read_columns(run / "push.dat")
-    t, tank, tref = columns["time"], columns["v(tank)"], columns["v(tref)"]
+    runs = {}
+    for supply in ("low", "high"):
+        columns = wake.read_columns(run / f"push_{supply}.dat")
+        runs[supply] = columns["time"], columns["v(tank)"], columns["v(tref)"]
 
     # Report the amplitude that each window holds
-    low_amplitude = amplitude(t, tank, tref, LOW_WINDOW)
-    high_amplitude = amplitude(t, tank, tref, HIGH_WINDOW)
+    low_amplitude = amplitude(*runs["low"], WINDOW)
+    high_amplitude = amplitude(*runs["high"], WINDOW)
     print(f"amplitude at 1.6 V {low_amplitude:.4f} V, at 2.0 V {high_amplitude:.4f} V")
 
-    low = waveform.frequency(t, tank, tref, *LOW_WINDOW, min_cycles=40)
-    high = waveform.frequency(t, tank, tref, *HIGH_WINDOW, min_cycles=40)
+    low = waveform.frequency(*runs["low"], *WINDOW, min_cycles=40)
+    high = waveform.frequency(*runs["high"], *WINDOW, min_cycles=40)
     print(f"f at 1.6 V {low / 1e6:.6f} MHz, at 2.0 V {high / 1e6:.6f} MHz")
     print(f"amp_v = {low_amplitude:.6g}")
     print(f"push_ppm = {abs(high - low) / low * 1e6:.6g}")

@@ -172,3 +172,135 @@ Review of revision 2
        inside the first search.
      - CI wall and CPU time and each deck's minutes in the README. CI run H took 26.2 minutes on 8 cores and
        132 CPU minutes.
+
+Review of the landed design
+---------------------------
+
+One reviewer read the landed circuits, benches and notes, and the waveforms and times of a CI run on a second
+machine. Each finding was checked against a netlist, a kit model card or that run's waveforms. L8 and L9 came
+from the same reading of the circuits and decks. Figures below are from CI run K (extracted core, other blocks
+schematic) unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - When EN falls while the tank rings, TANK and SRC go below VSS. SRC has no path down with the tail off and
+       stayed near -0.3 V for all of a 20 us power-down; at ff_hot, Q 40 in START the core saw 2.45 V.
+       No figure read it, since the wake-up windows opened at the last rise of EN.
+     - reliability
+     - Release switches in lacoil_clamp from TANK and from SRC to TREF, gates on ENA_B (U1, U6). The wake-up
+       windows for stress and minima open at the first rise of EN.
+     - powerdown_tank_min, powerdown_src_min, powerdown_src_end and powerdown_gate_stress on the pdentry bench
+       at Q 10 and 40, every corner; rewake_gate_stress, rewake_tank_min and rewake_src_min.
+   * - L2
+     - With VDDD off and EN low the level shifter's unpowered input inverter left ENA in its last state, and a
+       running macro stayed on at code 0 (874 uA at ff_hot in the pd bench).
+     - reliability
+     - The shifter's input inverter runs on VDDA with a high-V_T PMOS, which EN at VDDD holds off with VDDD up
+       to 0.4 V below VDDA.
+     - powerdown_current_noddd at ff_hot (pd bench, VDDD at 0 V after a run).
+   * - L3
+     - Merged extracted devices were written "w=4 m=8" without mult, so each drew one finger's mismatch.
+     - wrong figures
+     - The extraction writes mult=N beside m=N.
+     - tests/test_extract.py; dac_monotonic and amplitude_mismatch on the drawn core.
+   * - L4
+     - Magic wrote the parasitic capacitors in another order on each run, and push_ppm moved by up to 1.1 ppm
+       between runs of the same sources.
+     - wrong figures
+     - The extraction sorts and renumbers its elements.
+     - tests/test_extract.py: shuffled copies of a small extraction and two extractions of the drawn core
+       give the same text.
+   * - L5
+     - The tail sat 11 mV above its full-scale compliance at the SRC trough at ff_hot, Q 10, with no row on it.
+       The phase-noise bench, measuring at the regulated code, found -4.7 mV there.
+     - margin
+     - The TREF replica's allowance is fed by a threshold difference over res_high_po, a V/R current (U4).
+       The cascode bias was not changed.
+     - tail_margin at Q 10, 20 and 40, every corner.
+   * - L6
+     - The command benches and the tail fixture left out the top level's wire loads and the detector and
+       squarer on TANK and SRC, and the noise sum left out their noise. The phase-noise bench failed on the
+       schematic core's dummies.
+     - degrades
+     - The top level's wire estimates are one subcircuit (lacoil_wires) that the analog level, the command
+       benches and the tail fixture share, and they hold every block as the macro wires them. The detector,
+       comparator and squarer are summed in the estimate; the dummies count with the tail.
+     - pnoise prints share_detector_db and share_squarer_db; `signoff sim signoff/lacoil_core.toml pnoise
+       --schematic` runs.
+   * - L7
+     - The drawn core's phase-noise row was listed as a tool limit, but a row whose bench holds undrawn blocks is
+       rightly judged on their schematics.
+     - record
+     - The pending row says so. It closes when the blocks that its bench holds are drawn.
+     - lacoil_core's phase_noise row.
+   * - L8
+     - The reference's flicker reached the tail through the bias mirror. At the regulated code the frequency
+       moves by about 8 MHz/A of tail current, so the flicker part of the tail's noise gave about -130 dBc/Hz
+       at 10 kHz at tt and -129 at ff_hot (estimate), 95 % of it from the IREF sink, which the
+       specification's white estimate leaves out.
+     - degrades
+     - 12 MOhm filters on the mirror's gate lines, bypassed by a timer for 12 us after EN with a kick capacitor,
+       so the wake-up is unchanged. The DAC replica keeps its area, since its own flicker sits below
+       -140 dBc/Hz. The datasheet gives the IREF noise that keeps the flicker estimate within -130 dBc/Hz.
+     - flicker_phase_noise (flicker bench, Q 20, every corner).
+   * - L9
+     - The push deck's 1 ns pulse source added no time points, so the deck ran at a 4 ns step.
+     - wrong figures
+     - tran's maximum step is 1 ns over the whole run; halving it moved push_ppm by 0.09 ppm at tt.
+     - pushing and pushing_stretch.
+
+Review of revision 3
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - U1
+     - A quench on TANK alone leaves SRC below VSS, since the core's V_GS relaxes only logarithmically.
+     - blocks a row
+     - The second release switch, from SRC to TREF.
+     - powerdown_src_min and powerdown_src_end at every corner.
+   * - U2
+     - A quick re-wake at the retained code overruns 150 us when it has to fall back to a full search.
+     - blocks a row
+     - Withdrawn with the quick re-wake. Every re-wake is a full search.
+     - none needed
+   * - U3
+     - After Q falls during power-down, a quick re-wake's checks at the old code let the tank die.
+     - blocks a row
+     - Withdrawn with U2.
+     - none needed
+   * - U4
+     - A 50 mV tail margin cannot come from raising TREF, and the replica's resistor drop followed the resistor
+       corner.
+     - blocks a row
+     - The replica's allowance is fed by a V/R current of the same resistor type.
+     - tail_margin at every corner.
+   * - U5
+     - The CI budget would take about 120 minutes on 2 cores.
+     - blocks landing
+     - 150 CPU minutes at most; rewake drops EN in START for 10 us and runs in a configuration of its own beside
+       the wake-ups; the DAC's planted fault is judged on a nominal row at three corners instead of 30 mismatch
+       runs.
+     - the README's CI record.
+   * - U6
+     - The TANK release switch only clamps the trough until TREF falls, since its overdrive is negative with
+       its gate at VDDA and its source near TREF.
+     - minor
+     - Sized at ss_cold as a clamp that becomes a switch: a 5 V NMOS (nfet_g5v0d10v5, 4 x 5 um, L 0.5), because
+       its gate at VSS sees TANK's crest of up to 2.63 V in START.
+     - powerdown_tank_min at ss_cold, Q 40.

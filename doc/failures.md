@@ -332,9 +332,17 @@ drawn core were pessimistic. The extraction now writes mult=N beside m=N, as the
 The push deck bounded the time step with a 1 ns pulse source, which adds no time points in ngspice 45: a 20 us
 deck gave 5018 points with it and 5008 without. The deck therefore ran at tran's 4 ns maximum step, not at the
 0.5 ns that its comment claimed. The deck now sets tran's maximum step to 1 ns, and the written waveform shows
-no step above 1 ns inside the frequency windows. At tt, 27 C the bench gave 4.22, 4.02 and 3.93 ppm at 2, 1 and
-0.5 ns (`signoff sim` of the deck with each step, before the release switches), so halving 1 ns moves the figure
-by 0.09 ppm.
+no step above 1 ns inside the frequency windows. In the stepped form of the deck at tt, 27 C the bench gave
+4.22, 4.02 and 3.93 ppm at 2, 1 and 0.5 ns, and in the two-run form below 6.45 and 6.35 ppm at 1 and 0.5 ns, so
+halving 1 ns moves the figure by about 0.1 ppm.
+
+## Pushing read the bias filter's recovery
+With the reference filter on the mirror's gate lines, the first CI run with it gave push_ppm of 27.5 at
+ss_cold, -40 C, against 2.6 on the same deck without the filter. The deck stepped VDDA from 1.6 to 2.0 V and took
+the second frequency window 9 us later, while the filtered gate lines recover over about a hundred microseconds,
+so the figure held the bias's step response rather than the pushing at a settled supply. The deck now runs the
+tank twice, at 1.6 V and at 2.0 V, each from its own operating point, with the same kick, window and maximum step.
+At ss_cold, -40 C it then gave 0.81 ppm, and at tt, 27 C 6.45 ppm.
 
 ## Phase-noise bench on the schematic core
 `signoff sim signoff/lacoil_core.toml pnoise --schematic` stopped with "XUD_0 (lacoil_core_dummy) belongs to no
