@@ -178,8 +178,10 @@ Review of the landed design
 
 One reviewer read the landed circuits, benches and notes, and the waveforms and times of a CI run on a second
 machine. Each finding was checked against a netlist, a kit model card or that run's waveforms. L8 and L9 came
-from the same reading of the circuits and decks. Figures below are from CI run K (extracted core, other blocks
-schematic) unless the entry names another run.
+from the same reading of the circuits and decks. The failing cases' figures come from that run or from
+`signoff sim` runs of the earlier circuits. Every row in the last column is met in CI run L, of commit d8bc835
+(extracted core, other blocks schematic), except the drawn core's phase-noise row (L7) and the CI budget (U5),
+which stay open in signoff/pending. The README gives the figures.
 
 .. list-table::
    :header-rows: 1
@@ -243,8 +245,8 @@ schematic) unless the entry names another run.
      - lacoil_core's phase_noise row.
    * - L8
      - The reference's flicker reached the tail through the bias mirror. At the regulated code the frequency
-       moves by about 8 MHz/A of tail current, so the flicker part of the tail's noise gave about -130 dBc/Hz
-       at 10 kHz at tt and -129 at ff_hot (estimate), 95 % of it from the IREF sink, which the
+       moves by about 8 MHz/A of tail current, so the flicker part of the tail's noise gave -130.1 dBc/Hz
+       at 10 kHz at tt and -128.7 at ff_hot (estimate), 95 % of it from the IREF sink, which the
        specification's white estimate leaves out.
      - degrades
      - 12 MOhm filters on the mirror's gate lines, bypassed by a timer for 12 us after EN with a kick capacitor,
@@ -254,7 +256,7 @@ schematic) unless the entry names another run.
    * - L9
      - The push deck's 1 ns pulse source added no time points, so the deck ran at a 4 ns step.
      - wrong figures
-     - tran's maximum step is 1 ns over the whole run; halving it moved push_ppm by 0.09 ppm at tt.
+     - tran's maximum step is 1 ns over both of its runs, one at each supply from its own operating point; halving it moved push_ppm by 0.1 ppm at tt.
      - pushing and pushing_stretch.
 
 Review of revision 3
@@ -296,7 +298,8 @@ Review of revision 3
      - 150 CPU minutes at most; rewake drops EN in START for 10 us and runs in a configuration of its own beside
        the wake-ups; the DAC's planted fault is judged on a nominal row at three corners instead of 30 mismatch
        runs.
-     - the README's CI record.
+     - the README's CI record. Not met: run L took 32.8 minutes on 8 cores and 229 CPU minutes (ci-time in
+       signoff/pending).
    * - U6
      - The TANK release switch only clamps the trough until TREF falls, since its overdrive is negative with
        its gate at VDDA and its source near TREF.

@@ -12,7 +12,10 @@ weakly nonlinear large-signal LC amplifier, fed by 31 source-switched cascoded u
 on, groups of 8, 4, 2 and 1) whose bias an exponent replica scales by 1, 2, 4 or 8.
 The core's p-well sits in a deep n-well on VDDA. A trough clamp, an NMOS from TREF into TANK whose onset a
 replica holds near 0.3 V above VSS, keeps the core's gate oxide within 2.0 V while START drives the tank at full
-scale.
+scale. When EN falls, two release switches carry TANK and SRC down with TREF, so that neither node leaves the
+rails in power-down, and the EN level shifter runs on VDDA, so that EN low powers the macro down even with VDDD
+off. The bias mirror's gate lines are filtered below 10 kHz, with the filter bypassed for the first 12 us after
+EN, so that the reference's flicker does not reach the tail and the wake-up is not slowed.
 
 The datasheet (doc/datasheet.md) is the user guide: pins, sequencing, electrical characteristics, area,
 power-down and the conditions of use. The Verilog-A model is described in doc/model.md.
@@ -20,14 +23,16 @@ power-down and the conditions of use. The Verilog-A model is described in doc/mo
 ## Block diagram
 
 ```
- IREF (10 uA sink) --> lacoil_bias: cascode PMOS mirror, EN level shifter, TREF replica and buffer, C_T 2 nF
+ IREF (10 uA sink) --> lacoil_bias: cascode PMOS mirror with filtered gate lines, EN level shifter on VDDA,
+                          TREF replica on a V/R allowance, TREF buffer, C_T 2 nF
                           |  IB_DAC, IB_DET, IB_SQ, IB_CL, ENA, ENA_B  |
  sensor L || C || Rp:  TANK -------------------------------------- TREF
                           |                                          |
  lacoil_core:  core device (gate TANK, drain VDDA, source and p-well SRC), C1 TANK-SRC, C2 SRC-TREF,
                31 tail unit cells on SRC switched by CODE[3:0]
  lacoil_dac:   exponent replica (x1 x2 x4 x8) selected by CODE[5:4], cascode bias, filtered and bypassed lines
- lacoil_clamp: NMOS from TREF into TANK, gate from a replica diode on V_ON = I_CL R_ON, off in power-down
+ lacoil_clamp: NMOS from TREF into TANK, gate from a replica diode on V_ON = I_CL R_ON, off in power-down;
+               release switches from TANK and SRC to TREF, on in power-down
  lacoil_det:   TANK --> peak follower --> PK        VTH --> threshold follower (1/9 width) --> TH
  lacoil_cmp:   StrongARM on CLK, PK against TH, SR latch held low in power-down --> CMP
  lacoil_sq:    SRC --> C_sq --> resistive-feedback inverter --> buffer --> SQ --> dfrbp (divide by 2) --> FOUT
@@ -35,7 +40,9 @@ power-down and the conditions of use. The Verilog-A model is described in doc/mo
 ```
 
 circuits/lacoil_analog.spice wires every analog block into one level with the code lines, DRST and CMP as
-ports. circuits/lacoil.spice adds the sequencer and the counter flop to it. The benches that set the code
+ports, with the top level's estimated wire loads from circuits/lacoil_wires.spice. The command benches
+(lacoil/spice.py) and the tail fixture (benches/tail.spice) wire the blocks the same way, with the same wire loads,
+so that TANK carries the detector and SRC the squarer in every bench. circuits/lacoil.spice adds the sequencer and the counter flop to it. The benches that set the code
 themselves (push, search) drive the analog level directly.
 
 ## Pins
@@ -46,11 +53,11 @@ themselves (push, search) drive the analog level directly.
 | VDDD | supply | 1.6 to 1.95 V | logic supply, sequencer, code buffers, counter flop |
 | VSS | ground | 0 V | common ground |
 | TANK | analog | TREF +/- 0.6 V regulated | sensor hot end, core gate |
-| TREF | analog out | 1.05 to 1.25 V | sensor cold end, tank DC level |
+| TREF | analog out | 1.17 to 1.21 V | sensor cold end, tank DC level |
 | IREF | analog in | 10 uA sink | reference, pulled out of the mirror by your sink; tied to VSS in power-down |
 | VTH | analog in | TREF + 0.45 V | detector threshold; must be within 10 mV of TREF + 0.45 V 15 us after EN rises |
 | CLK | in | VDDD | 1 MHz, sequencer and comparator |
-| EN | in | VDDD | high runs, low powers down; keep it low until VDDD is valid |
+| EN | in | VDDD | high runs, low powers down whatever VDDD is; raise it only once VDDA and VDDD are valid |
 | READY | out | VDDD | the search is done and the code is held |
 | NOOSC | out | VDDD | full scale never cleared the threshold; CODE stays at 63 |
 | CODE[5:0] | out | VDDD | regulated code, exponent CODE[5:4], mantissa CODE[3:0] |
@@ -58,116 +65,189 @@ themselves (push, search) drive the analog level directly.
 
 During START the tank swings beyond its regulated range. Its crest reaches 2.63 V at most (start bench,
 ss_cold, Q 40, run H), and the trough clamp keeps the core's gate oxide within 2.0 V (start_gate_stress,
-1.950 V at most). Before TREF rises, TANK rests at VSS, so the supply itself stands across the core's gate
-and drain, as in power-down.
+1.949 V at most in run L). Before TREF rises, TANK rests at VSS, so the supply itself stands across the core's
+gate and drain, as in power-down.
 
 ## Results
 
-Every figure below comes from run H, the CI run of commit 7d30041 (`.ci/run`, `signoff run` on both
-configurations) in a fresh clone with an empty HOME. In every bench that holds the core, the core is the
-extracted layout (Magic, capacitance only) and the other blocks are schematics, so signoff prints these rows
-as "met on the schematic". Ranges give the lowest and highest value over the corners, Q values, temperatures
-or samples that the row asks for.
+Every figure below comes from run L, the CI run of commit d8bc835 (`.ci/run`, `signoff run` on the three
+configurations) in a fresh clone with an empty HOME, unless a line names another run. In every bench that
+holds the core, the core is the extracted layout (Magic, capacitance only) and the other blocks are
+schematics, so signoff prints these rows as "met on the schematic". Ranges give the lowest and highest value
+over the corners, Q values, temperatures or samples that the row asks for.
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| wakeup | 119.5 us (116.5 to 119.5) | at most 150 us | ff_hot, Q 10 | extracted core | H |
-| amplitude | 0.440 V (0.440 to 0.457) | 0.40 to 0.60 V | ff_hot, Q 40 | extracted core | H |
-| amplitude_mismatch | 0.443 V (0.443 to 0.462), 5 samples | 0.40 to 0.60 V | tt, Q 20 | extracted core | H |
-| phase_noise (estimate) | -132.1 dBc/Hz (-134.6 to -132.1) | at most -125 dBc/Hz | ff_hot | extracted core | H |
-| phase_noise_stretch (estimate) | -132.1 dBc/Hz | at most -130 dBc/Hz | ff_hot | extracted core | H |
-| pushing | 9.7 ppm (2.3 to 9.7) | at most 500 ppm | ff_hot, 125 C | extracted core | H |
-| pushing_stretch | not measured, see below | at most 100 ppm | | | H |
-| powerdown_current | 0.171 uA | at most 5 uA | ff_hot | extracted core | H |
-| active_current | 0.435 mA | at most 1.0 mA | tt, Q 20 | extracted core | H |
-| model_fit | 1.79 % (0.86 to 1.79) | at most 10 % | ff_hot, Q 20 | model and extracted core | H |
-| function_typical | 1.000 | 0.999 to 1.001 | tt, Q 20 | extracted core | H |
-| function | 1.000 at every corner | 0.999 to 1.001 | | extracted core | H |
-| dac_monotonic | 2.27 % (2.27 to 3.36), 10 samples a corner | at least 0 | ff_hot | extracted core | H |
-| squarer_stability | 56.0 deg (56.0 to 65.2) | at least 45 deg | tt | schematic | H |
-| squarer_startup | 2.86 us (1.94 to 2.86) | at most 10 us | ss_cold | schematic | H |
-| tref_stability | 79.6 deg (79.6 to 84.1) | at least 45 deg | tt | schematic | H |
-| tref_startup | 7.44 us (5.89 to 7.44) | at most 10 us | ss_cold | schematic | H |
-| logic_bench | 0 failed checks of 261 | 0 | | RTL, envelope from the model's fit | H |
-| logic_reset | 0 unknown outputs | 0 | | RTL | H |
-| flow_violations | 0 | 0 | | routed sequencer | H |
-| flow_setup_slack | 794.89 ns | at least 0 ns | slow Liberty | routed sequencer | H |
-| flow_hold_slack | 0.113 ns | at least 0 ns | fast Liberty | routed sequencer | H |
+| wakeup | 119.5 us (116.5 to 119.5) | at most 150 us | ff_hot, Q 10 | extracted core | L |
+| amplitude | 0.441 V (0.441 to 0.465) | 0.40 to 0.60 V | ff_hot, Q 40 | extracted core | L |
+| amplitude_mismatch | 0.445 V (0.445 to 0.468), 5 samples | 0.40 to 0.60 V | tt, Q 20 | extracted core | L |
+| phase_noise (estimate) | -132.1 dBc/Hz (-134.7 to -132.1) | at most -125 dBc/Hz | ff_hot | extracted core | L |
+| phase_noise_stretch (estimate) | -132.1 dBc/Hz | at most -130 dBc/Hz | ff_hot | extracted core | L |
+| pushing | 18.7 ppm (0.8 to 18.7) | at most 500 ppm | ff_hot, 125 C | extracted core | L |
+| pushing_stretch | 18.7 ppm | at most 100 ppm | ff_hot, 125 C | extracted core | L |
+| powerdown_current | 0.513 uA | at most 5 uA | ff_hot | extracted core | L |
+| active_current | 0.438 mA | at most 1.0 mA | tt, Q 20 | extracted core | L |
+| model_fit | 1.65 % (1.04 to 1.65) | at most 10 % | ff_hot, Q 20 | model and extracted core | L |
+| function_typical | 1.000 | 0.999 to 1.001 | tt, Q 20 | extracted core | L |
+| function | 1.000 at every corner | 0.999 to 1.001 | | extracted core | L |
+| dac_monotonic | 2.38 % (2.38 to 3.35), 10 samples a corner | at least 0 | ff_hot | extracted core | L |
+| squarer_stability | 56.0 deg (56.0 to 65.2) | at least 45 deg | tt | schematic | L |
+| squarer_startup | 2.86 us (1.94 to 2.86) | at most 10 us | ss_cold | schematic | L |
+| tref_stability | 77.1 deg (77.1 to 84.1) | at least 45 deg | ss_cold | schematic | L |
+| tref_startup | 7.77 us (6.15 to 7.77) | at most 10 us | ff_hot | schematic | L |
+| logic_bench | 0 failed checks of 261 | 0 | | RTL, envelope from the model's fit | L |
+| logic_reset | 0 unknown outputs | 0 | | RTL | L |
+| flow_violations | 0 | 0 | | routed sequencer | L |
+| flow_setup_slack | 794.89 ns | at least 0 ns | slow Liberty | routed sequencer | L |
+| flow_hold_slack | 0.113 ns | at least 0 ns | fast Liberty | routed sequencer | L |
 
 Rows of the project's own:
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| rewake_wakeup, rewake_amplitude | 119.5 us, 0.449 V | at most 150 us; 0.40 to 0.60 V | tt, Q 20 | extracted core | H |
-| dac_unit_current | 4.83 uA (4.83 to 5.06) | 4.5 to 5.5 uA | ss_cold | extracted core | H |
-| det_trip | 0.440 V (0.440 to 0.452) | 0.43 to 0.51 V | ff_hot | schematic | H |
-| tail_compliance | 0.302 V (0.214 to 0.302) | at most 0.35 V | ff_hot | extracted core | H |
-| regulated_loop_gain | 1.26 to 3.14; missed | 1.3 to 2.0 | ss_cold, Q 40 | extracted core | H |
-| start_gate_stress | 1.950 V (1.549 to 1.950) | at most 2.0 V | ff_hot, Q 40 | extracted core | H |
-| start_pwell_forward | -0.203 V (-1.002 to -0.203) | at most 0.3 V | ss_cold, Q 40 | extracted core | H |
-| clamp_gate_stress | 1.950 V (1.549 to 1.950) | at most 2.0 V | ff_hot, Q 10 | extracted core | H |
-| clamp_pwell_forward | -0.192 V (-1.050 to -0.192) | at most 0.3 V | ss_cold, Q 40 | extracted core | H |
+| rewake_wakeup, rewake_amplitude | 119.5 us, 0.449 V | at most 150 us; 0.40 to 0.60 V | tt, Q 20 | extracted core | L |
+| rewake_gate_stress, rewake_tank_min, rewake_src_min | 1.800 V, -0.5 mV, -0.5 mV | at most 2.0 V; at least -0.1 V | tt, Q 20 | extracted core | L |
+| flicker_phase_noise (estimate) | -139.9 dBc/Hz (-144.2 to -139.9) | at most -125 dBc/Hz | ff_hot | extracted core | L |
+| dac_unit_current | 4.83 uA (4.83 to 5.07) | 4.5 to 5.5 uA | ss_cold | extracted core | L |
+| dac_monotonic_nominal | 2.92 % (2.92 to 3.33) | at least 0 | ff_hot | extracted core | L |
+| det_trip | 0.440 V (0.440 to 0.452) | 0.43 to 0.51 V | ff_hot | schematic | L |
+| tail_compliance | 0.302 V (0.214 to 0.302) | at most 0.35 V | ff_hot | extracted core | L |
+| tail_margin | 71 mV (71 to 476) | at least 50 mV | ss_cold, Q 10 | extracted core | L |
+| regulated_loop_gain | 1.27 to 3.20; missed, out of reach | 1.3 to 2.0 | ss_cold, Q 40 | extracted core | L |
+| start_gate_stress | 1.949 V (1.549 to 1.949) | at most 2.0 V | ff_hot, Q 10 | extracted core | L |
+| start_pwell_forward | -0.241 V (-0.839 to -0.241) | at most 0.3 V | ss_cold, Q 40 | extracted core | L |
+| clamp_gate_stress | 1.949 V (1.549 to 1.949) | at most 2.0 V | ff_hot, Q 10 | extracted core | L |
+| clamp_pwell_forward | -0.237 V (-0.874 to -0.237) | at most 0.3 V | ss_cold, Q 40 | extracted core | L |
+| powerdown_tank_min | -9 uV (-9 uV to 0.2 mV) | at least -0.1 V | tt, Q 40 | extracted core | L |
+| powerdown_src_min | -10 uV (-10 uV to 0.3 mV) | at least -0.1 V | tt, Q 40 | extracted core | L |
+| powerdown_src_end | 0.3 mV (-3 uV to 0.3 mV) | -50 to 50 mV | ff_hot, Q 10 | extracted core | L |
+| powerdown_gate_stress | 1.975 V (1.574 to 1.975) | at most 2.0 V | ff_hot, Q 10 | extracted core | L |
+| powerdown_current_noddd | 0.513 uA | at most 5 uA | ff_hot | extracted core | L |
 
-Runs I and J repeated the whole CI. Run I, of commit 0d62236, followed the move of the model and phase-noise
-benches to one shared fixture, which writes the same decks. Run J, of commit 5d7073b, followed the move of the
-model bench's deck, constants and settle test into lacoil/sweeps.py, after which the model bench at tt printed
-the same figures as before. Both ended SIGNOFF OPEN on both configurations with every figure as in run H
-except two. amplitude_mismatch was 0.440 V at its least (sample 4) in both, and pushing was 9.2 ppm (ff_hot,
-27 C) in run I and 9.1 ppm (ff_hot, 125 C) in run J. Both benches run with fixed seeds, yet these two figures
-move between runs of the same sources by a few millivolts and tenths of a ppm for a reason that was not
-traced.
+Run K, the CI run of commit 3b3b1cc, gave the same figures except pushing, which its stepped-supply deck read
+as 27.5 ppm at ss_cold, -40 C (design failure notes, "Pushing read the bias filter's recovery"). Run L's
+figures that the extraction's order had moved between earlier runs (design failure notes, "Extracted netlist
+in Magic's order") were equal in runs K and L: amplitude_mismatch 0.445 V at its least in both. The drift
+between CI runs of the same sources that runs H to J showed came from Magic writing the extracted capacitors
+in another order on each run, and the extraction now writes one order.
 
 The drawn core's own configuration (signoff/lacoil_core.toml) passed DRC, LVS (527 devices and 11 ports) and
-extraction in run H, and lvs caught its planted fault. Its phase-noise row stands open for the tool reason
-given under "Drawn core". The datasheet (doc/datasheet.md) gives the same figures with their conditions.
+extraction in run L, and lvs caught its planted fault. Its phase-noise row stays open until the blocks that its
+bench holds are drawn (see "Drawn core"). The re-wake's configuration (signoff/lacoil_rewake.toml) ended
+SIGNOFF PASS. The datasheet (doc/datasheet.md) gives the same figures with their conditions.
 
 ### Planted faults
 
 signoff applies each planted fault in tests/faults/ to a copy of the project and expects its row or check to
-fail there. All four were caught in run H.
+fail there. All four were caught in run L.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| dac_exponent_select.patch | the x4 replica pair is selected from E0 instead of E1, which swaps the currents of exponents 1 and 2 | dac_monotonic |
-| dac_replica_width.patch | the exponent replica's current source has six fingers instead of the core cell's eight | dac_unit_current |
-| kick_full_scale.patch | the sequencer kicks at full scale after a failed trial instead of at the lowest code cleared so far | logic_bench |
+| dac_exponent_select.patch | the x4 replica pair is selected from E0 instead of E1, which swaps the currents of exponents 1 and 2 | dac_monotonic_nominal (-74.3 %) |
+| dac_replica_width.patch | the exponent replica's current source has six fingers instead of the core cell's eight | dac_unit_current (6.34 to 6.62 uA) |
+| kick_full_scale.patch | the sequencer kicks at full scale after a failed trial instead of at the lowest code cleared so far | logic_bench (42 failed checks) |
 | unit_switch_line.patch | one unit cell of the group of 8 is wired to the line of the group of 4 in layout/core.py | lvs of lacoil_core |
 
-The replica fault moves a figure of the model. Every tail unit then carries about 8/6 of its design current, and the
-DAC stays monotonic. In run H's fault check the fitted unit current was 6.34 to 6.61 uA, so dac_unit_current
-missed at every corner. In `signoff sim signoff/lacoil.toml model --corner CORNER` on a copy with the patch
-applied (`patch -p1`), outside CI, the fit's regulated code fell from 31 to 24 at tt, and model_fit was still
-met (2.09 %, 1.84 % and 2.49 %), because the model is fitted to the faulty DAC. The sequencer fault failed
-42 of the bench's checks in run H, and the DAC select fault gave a smallest step of -74 %.
+The DAC select fault is judged on dac_monotonic_nominal, the DAC sweep without mismatch at the three corners,
+because signoff reruns a fault's row at every corner and sample, and dac_monotonic's 30 mismatch runs had
+taken 7 minutes after the rest of the sign-off. The replica fault moves a figure of the model. Every tail unit
+then carries about 8/6 of its design current, and the DAC stays monotonic. In `signoff sim signoff/lacoil.toml
+model --corner CORNER` on a copy with the patch applied (`patch -p1`), outside CI and before this revision,
+the fit's regulated code fell from 31 to 24 at tt, and model_fit was still met, because the model is fitted to
+the faulty DAC.
 
 ### Open rows
 
-signoff/pending lists what is not met, and CI prints it. regulated_loop_gain misses after three recorded
-attempts (design failure notes, "Regulated loop gain with finger groups" and "Regulated loop gain with
-exponent and M3 groups"). The drawn core's phase-noise row stands open with a reason that starts with "tool:".
+signoff/pending lists what is not met, and CI prints it.
+
+- regulated_loop_gain misses after three recorded attempts, which the row names as out of reach
+  (doc/attempts/ and the design failure notes, "Regulated loop gain with finger groups" and "Regulated loop
+  gain with exponent and M3 groups").
+- The drawn core's phase-noise row is judged on the schematics of the DAC, bias, clamp, detector, comparator
+  and squarer that its bench holds, and it stays open until they are drawn.
+- CI time (ci-time) is over its aim and budget; see "CI time".
+
 The phase noise is an estimate from .noise with the loop opened at the gate, the core device's drain noise
-scaled to its large-signal gm (divided by the regulated loop gain). Flicker upconversion is not counted.
-pushing_stretch is printed as not measured, because the push deck sets VDDA to 1.6 and 2.0 V itself and never
-uses the corner's supply.
+scaled to its large-signal gm (divided by the regulated loop gain). It sums the specification's six sources
+and the clamp, detector, comparator and squarer, which add -44 to -17 dB against the tank's own loss. Flicker
+upconversion is not counted there. The flicker bench below gives it as an estimate of its own.
 
-### Tail headroom
+### Tail margin
 
-The extracted core's devices cannot be probed, so the wake-up deck prints src_min_v, the lowest SRC, and the
-compliance bench gives the SRC at which the full-scale tail falls 1 % (row tail_compliance). The margin below
-is the difference, taken at full-scale compliance although the regulated tail is smaller, so it understates
-the true margin. Figures are from run H.
+The phase-noise bench prints src_min_v, the lowest SRC of its steady transient at the regulated code, and
+compliance_v, the SRC at which the tail at that code falls 1 % below its value at 0.45 V, swept with the core
+device held off. Their difference, tail_margin_v, must be at least 50 mV at Q 10, 20 and 40 at every corner
+(row tail_margin). The TREF replica's swing allowance is fed by a current set by the threshold difference of a
+dense nfet_01v8 diode and an nfet_01v8_lvt follower (about 0.18 V) over a res_high_po of the allowance's own
+type, so its drop no longer follows the resistor corner. On the earlier replica the bench measured -4.7 mV at
+ff_hot, Q 10 and 47.5 mV at tt, Q 10 (`signoff sim`, extracted core, other blocks schematic). Run L:
 
-| Corner | Compliance | Q 10 | Q 20 | Q 40 |
+| Corner | Q 10 | Q 20 | Q 40 |
+|---|---|---|---|
+| tt | 72 mV (code 50) | 279 mV (code 31) | 379 mV (code 13) |
+| ss_cold | 71 mV (code 49) | 247 mV (code 31) | 326 mV (code 14) |
+| ff_hot | 115 mV (code 52) | 338 mV (code 32) | 476 mV (code 14) |
+
+The margin under mismatch was not measured. The wake-up deck prints src_trough_v, the lowest SRC over its final
+5 us, and src_min_v, the lowest SRC from the first rise of EN, the power-down included.
+
+### Power-down
+
+When EN falls, two release switches in lacoil_clamp carry TANK and SRC down with TREF while the discharge switch
+empties C_T. The TANK switch is a 5 V NMOS (nfet_g5v0d10v5, 4 x 5 um, L 0.5), because its gate sits at VSS
+while TANK's crest reaches 2.63 V in START. The SRC switch is a core NMOS of one 5 um finger. Both are sized at
+ss_cold, where VDDA - TREF is 0.35 to 0.40 V and they start as clamps before TREF falls. The pdentry bench
+(core, DAC, bias and clamp, EN falling in START at full scale at Q 40 and at the settled code 49 at Q 10) gave
+the figures below on the earlier clamp and, in run L, with the switches.
+
+| Corner, Q | tank_min_v | src_min_v | gate_stress_v | src_end_v |
 |---|---|---|---|---|
-| tt | 0.250 V | 0.310 V, margin 60 mV | 0.436 V, margin 186 mV | 0.505 V, margin 255 mV |
-| ss_cold | 0.214 V | 0.334 V, margin 120 mV | | 0.505 V, margin 291 mV |
-| ff_hot | 0.302 V | 0.312 V, margin 11 mV | | 0.552 V, margin 250 mV |
+| tt, 10 | -0.016 V, now -5 uV | -0.375 V, now -4 uV | 1.816 V, now 1.775 V | -0.289 V, now 0 V |
+| tt, 40 | -0.575 V, now -9 uV | -0.224 V, now -10 uV | 2.375 V, now 1.775 V | -0.028 V, now 0 V |
+| ss_cold, 10 | -0.006 V, now -4 uV | -0.483 V, now -2 uV | 1.606 V, now 1.575 V | -0.385 V, now 0 V |
+| ss_cold, 40 | -0.620 V, now -4 uV | -0.322 V, now -4 uV | 2.220 V, now 1.575 V | -0.103 V, now 0 V |
+| ff_hot, 10 | 0.1 mV, now 0.2 mV | -0.169 V, now 0.3 mV | 1.994 V, now 1.975 V | -0.079 V, now 0.3 mV |
+| ff_hot, 40 | -0.449 V, now 0.2 mV | -0.070 V, now 0.3 mV | 2.449 V, now 1.975 V | 0.078 V, now 0.3 mV |
 
-The least margin is 11 mV at ff_hot, Q 10, where the regulated code 51 carries 61 % of the full-scale
-current. While the deck still probed the schematic core (CI run of commit 3c82bdc), the always-on unit's
-own V_DS less V_DSAT at the trough was 49 mV at ss_cold, Q 10 and -25 mV at ff_hot, Q 10, where the tail left
-saturation for part of each cycle. In run H the wake-up at ff_hot, Q 10 ended at 0.450 V with a count ratio
-of 1.
+The earlier figures come from `signoff sim` of the same deck on the earlier clamp. The stress window closes once
+TREF and the tank are within 50 mV of VSS, after which the core rests with VDDA across it, as in any power-down.
+In operation the switches' gates sit at VSS and they leak at most 1.1 nA (ff_hot, Q 40). At tt, Q 20 the
+switches moved neither the amplitude (0.48734 against 0.48735 V) nor the phase noise (-133.47 dBc/Hz) of the
+phase-noise bench. The power-down current rose from 0.17 to 0.51 uA at ff_hot, most of it the core device's
+leakage with SRC now held at VSS.
+
+The EN level shifter's input inverter runs on VDDA with a high-V_T PMOS, so EN low powers the macro down
+whatever VDDD is. Before, with EN and VDDD at 0 V after a run, ENA stayed high and the macro drew 874 uA at
+ff_hot (pd bench). Now it draws 0.513 uA (row powerdown_current_noddd). EN must still rise only once VDDA and
+VDDD are valid.
+
+### Reference flicker
+
+At the regulated code the frequency moves by 5.9 to 9.9 MHz/A of tail current (flicker bench, run L), so the
+reference's low-frequency noise reaches the phase noise through the bias mirror. The mirror's gate lines
+toward the output branches run through 12 MOhm of res_high_po, with about 10 pF of PMOS gate to VDDA on the
+current-source line. A timer bypasses both resistors for 12 to 13 us after EN, and a discharged 7.2 pF capacitor
+shared with the gate line at EN removes most of the charge that the filter would otherwise need, so TREF and
+the tail settle as before and the wake-up did not move (122.5 us at tt, Q 20 before and after, `signoff sim`).
+
+The flicker bench (benches/flicker.py) takes, at Q 20 and the regulated code, the frequency's DC sensitivity to
+the tail current, to IREF and to TREF from four transients at a fixed 2 ns maximum step, and the flicker part
+of .noise in the tail current and in TREF at 10 kHz. Their product is the flicker estimate, flicker_pn10k_dbc.
+It leaves out any rise of the sensitivity with frequency: a current injected at SRC at 10 kHz had moved the
+frequency 1.7 to 1.8 times more than the DC figure in an earlier check, which would add up to 5 dB.
+
+| Corner | Before the filter (`signoff sim`) | Run L | White estimate, run L | IREF noise for -130 dBc/Hz |
+|---|---|---|---|---|
+| tt | -130.1 dBc/Hz | -142.4 dBc/Hz | -133.5 dBc/Hz | 129 pA/sqrt(Hz) |
+| ss_cold | -131.5 dBc/Hz | -144.2 dBc/Hz | -134.7 dBc/Hz | 191 pA/sqrt(Hz) |
+| ff_hot | -128.7 dBc/Hz | -139.9 dBc/Hz | -132.1 dBc/Hz | 82 pA/sqrt(Hz) |
+
+After the filter the IREF sink gives 28 to 33 % of the flicker estimate, and the blocks' own flicker, mostly
+the DAC replica's, gives the rest (-141.5 dBc/Hz at ff_hot without the sink). The replica keeps its area: a larger replica built from
+the unit cell's own devices needs a larger IB_DAC, and its own flicker already lies 11 dB below -130 dBc/Hz.
+The datasheet gives the IREF noise limit. Pushing is now taken at a settled supply and reads 18.7 ppm at
+ff_hot, 125 C in run L, against 9.7 ppm for the stepped deck without the filter in run H. How much of the rise
+comes from the filter and how much from the change of deck was not separated.
 
 ## Sequencer testbench
 
@@ -211,17 +291,24 @@ in a point-symmetric pattern, and a ring of 28 dummies surrounds it, 60 cells in
 
 The dummy cells have every terminal on VSS, in the layout and in the schematic (lacoil_core_dummy), so that
 no node of theirs floats in simulation. layout/extract.py extracts the cell in Magic, capacitance only, merges
-parallel fingers of equal size into one device with m, and drops the transistors whose four terminals are one
-net, which are the dummies'. The simulated core then holds 94 transistors, 345 MIM units and the gate resistor.
-signoff matches the drawn cell against the schematic (527 devices and 11 ports in run H) and simulates the
-extracted netlist in every bench of both configurations. The cell measures 522 x 891 um (464,893 um2, from
-run H). Its wiring adds 12.7 pF, the largest part 3.4 pF from SRC to TREF, under 1 % of C2.
+parallel fingers of equal size into one device, and drops the transistors whose four terminals are one net,
+which are the dummies'. A merged device carries mult=N beside m=N, because the kit's mismatch scales as
+1/sqrt(l w mult) and would otherwise draw one finger's mismatch for all N. The extraction then sorts its
+elements, writes each capacitor's nets in name order and renumbers them, because Magic writes the same
+elements in another order on each run and the simulated figures move with the netlist's order (push_ppm by up
+to 1.1 ppm between two runs of the same GDS before). tests/test_extract.py checks both on shuffled copies of a
+small extraction and on two extractions of the drawn core, which are byte-identical. The simulated core holds
+94 transistors, 345 MIM units and the gate resistor. signoff matches the drawn cell against the schematic
+(527 devices and 11 ports in run L) and simulates the extracted netlist in every bench of the three
+configurations. The cell measures 522 x 891 um (464,890 um2, from run L). Its wiring adds 12.7 pF, the largest
+part 3.4 pF from SRC to TREF, under 1 % of C2.
 
 signoff/lacoil_core.toml holds the drawn core's one row, the phase-noise estimate with the extracted core,
 and the planted layout fault (one cell of the group of 8 wired to M2's line), which lvs catches. signoff
-judges a row on the schematic whenever its bench holds an undrawn cell, and the phase-noise bench needs
-the undrawn DAC, bias and clamp, so that row stands in signoff/pending with a reason that starts with
-"tool:". The same runs with the extracted core are printed as the row's schematic item.
+judges a row on extracted netlists only when every cell that its bench holds has a layout, and the
+phase-noise bench holds the DAC, bias, clamp, detector, comparator and squarer as the macro wires them, none
+of them drawn yet. The row therefore stands in signoff/pending until they are, and the same runs with the
+extracted core are printed as its schematic item (-132.1 dBc/Hz at worst in run L).
 
 ## Sequencer flow
 
@@ -284,51 +371,65 @@ OPEN means that everything that failed stands in signoff/pending.
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test` and prints signoff/pending.
 `make crossings` runs the blocks' shortest benches at the crossings outside CI (doc/crossings.md).
 
-Run H, the CI run of commit 7d30041 in a fresh clone with an empty HOME, ended SIGNOFF OPEN on both
-configurations with every failure on the pending list. It took 26.2 minutes on 8 cores and 132 CPU minutes
-(`/usr/bin/time` around `.ci/run`, builds, layout, Python tests, both sign-offs and the four planted faults
-included), inside the 30 minutes and the 200 CPU minutes of the budget. Run I took 27.0 minutes and 137 CPU
-minutes, and run J 29.8 minutes and 142 CPU minutes, so the wall time varies by about 4 minutes between runs
-and run J had less than a minute to spare. On 2 cores the same work would take at least 66 to 71 minutes. The
-whole-circuit decks set the wall time: the seven wake-ups start first and rewake starts about 12 minutes in,
-after the benches of the specification's rows.
+### CI time
 
-| Deck | Aim on one core | CPU minutes a run on one core | Wall minutes a run in run H |
-|---|---|---|---|
-| wake | 10 | 7.7 | 8.8 to 10.0 |
-| rewake | 12 | 9.6 | 10.2 |
-| push, one temperature | 2 | 1.03 | 1.0 to 1.4 |
-| pnoise, one Q | 2 | 1.37 | 1.2 to 1.5 |
-| search, one sample | 2 | 0.91 | 0.8 to 1.7 |
-| model, seqtb and flow | 15 together | 0.79, 0.09 and 1.9 | 0.6 to 0.7, 0.1 and 1.5 |
-| compliance | 1 | 0.66 | 0.3 to 0.9 |
-| pd (ff_hot) | 1 | 0.63 | 0.5 |
-| dac, one sample | 1 | 0.27 | 0.1 to 0.6 |
-| start, one Q | 1 | 0.33 | 0.2 to 0.3 |
-| det | 1 | 0.25 | 0.2 to 0.3 |
-| sqloop, sqstart, trefloop, trefstart | 1 | under 0.05 each | under 0.1 each |
+`make test` runs the three configurations side by side: lacoil.toml (the specification's rows and most of the
+project's), lacoil_core.toml (the drawn core) and lacoil_rewake.toml (the second wake-up, in a configuration of
+its own so that it starts beside the first wake-ups instead of after every locked row's benches).
 
-The CPU minutes are user and system time of `signoff sim signoff/lacoil.toml BENCH --corner tt -j 1` (pd at
-ff_hot, wake at Q 20 without samples), divided by the bench's runs, with the sources of run H on this machine, and
-include signoff's own work. wake and rewake ran side by side with nothing else running. The other benches ran
-side by side with one thread each, at most 8 on 8 cores. The wake and rewake runs printed the same figures as
-run H. The flow's CPU minutes are its own count in run H. The wall minutes come from run H's run folders'
-file times, with up to 8 runs sharing 8 cores. The aims are those of the plan's CI budget (lacoil
-architecture, "Budgets"), which gives the model, the sequencer bench and the flow 15 CPU minutes together.
+| Run | Commit | Wall time on 8 cores | CPU minutes | Verdicts |
+|---|---|---|---|---|
+| K | 3b3b1cc | 30.5 min | 210 | OPEN, OPEN, PASS |
+| L | d8bc835 | 32.8 min | 229 | OPEN, OPEN, PASS |
+
+Both runs took `/usr/bin/time` around `.ci/run` in a fresh clone with an empty HOME on this 8-core machine,
+builds, layout, Python tests, the three sign-offs and the four planted faults included. Neither meets the
+aim of 30 minutes on 8 cores nor the budget of 150 CPU minutes, and at about two thirds of a wall minute per CPU
+minute a 2-core machine would need about 150 minutes, past CI's limit. The item stands in signoff/pending as
+ci-time. This machine runs the same decks about 1.4 times slower than the one on which runs H to J were timed:
+the wake-up deck of commit 724e2ba took 10.8 CPU minutes here against 7.7 there. The seven wake-ups and the
+re-wake, which the specification's rows and the re-wake's row need as whole-circuit runs, take about 95 CPU
+minutes here.
+
+| Deck | CPU minutes a run on one core | Source of the figure |
+|---|---|---|
+| wake, tt, Q 20 | 12.2 | commit 3b3b1cc, beside five other runs |
+| rewake | 10.9 | commit d6d6adc, beside other runs |
+| push, one temperature | 2.55 | commit d8bc835, tt and ss_cold |
+| pnoise, one Q | 2.0 | ff_hot, Q 10, commit 3b3b1cc |
+| flicker | 3.1 | ff_hot, commit 3b3b1cc |
+| model | 1.4 | ff_hot, commit 3b3b1cc |
+| search, one sample | not measured alone | 1.8 wall minutes a sample in run L |
+| pd (ff_hot) | 1.5 | the pd deck with its VDDD-off case |
+| dac, one sample | 0.59 | ff_hot without mismatch, commit 3b3b1cc |
+| pdentry | 0.42 to 0.62 | ff_hot, Q 40 and tt, Q 10 |
+| compliance | 0.27 to 0.40 | three corners, commit d8bc835 |
+| start, one Q | 0.35 | ff_hot, Q 40 |
+| det | 0.25 | run H's sources |
+| sqloop, sqstart, trefloop, trefstart, seqtb | under 0.1 each | |
+| flow | 1.9 | its own count in run H |
+
+The CPU minutes are user and system time of `signoff sim CONFIG BENCH --corner CORNER -j 1`, signoff's own
+work included, with up to five other runs on the machine, so they are upper bounds for a quiet core. The
+phase-noise bench starts each trial at the trip amplitude and runs it 24 us instead of 40 us, which took its
+run at tt, Q 20 from 3.6 to 2.2 CPU minutes with the same code, amplitude and estimate. The compliance bench
+sweeps in 25 mV steps and then in 2 mV steps around the crossing, which took it from about 1.2 to 0.3 CPU
+minutes for the same compliance within 0.5 mV. The DAC's planted fault is judged on the nominal row, 3 runs in
+place of 30.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one block a file, the top level lacoil.spice, the sequencer's simulation view |
+| circuits/ | one block a file, the top level lacoil.spice, the analog level and its wire estimates, the sequencer's simulation view |
 | rtl/, mk/ | the sequencer and its Icarus build |
 | flow/ | the sequencer's OpenROAD flow script, its configuration, constraints and final checks |
 | tb/ | the sequencer's testbench, the oscillator's envelope, its parameters and their generator, the bench's runner |
 | benches/ | ngspice decks, their post scripts, the phase-noise and model command benches and the model sweeps |
 | lacoil/ | Python measurement code: phase noise, noise tables, waveforms, wake-up figures, the model fit and sweeps, datasheet figures |
 | model/ | the Verilog-A model, compiled by `make model` |
-| signoff/ | lacoil.toml, the locked lacoil.limits.toml, pending |
+| signoff/ | lacoil.toml, lacoil_core.toml, lacoil_rewake.toml, the locked limits files, pending |
 | crossings/ | the crossings' configuration, run by `make crossings` outside CI |
 | layout/ | the core cell's drawing, its extraction and its picture, run by `make layout` and `make layout-plot` |
 | tests/ | pytest, tests/cases/, tests/faults/ |
-| doc/ | design review table, design failure notes, crossings, the oscillator model and its sweeps, the plots and their generator, the core cell's picture |
+| doc/ | datasheet, design review table, design failure notes, the loop-gain attempts' records (doc/attempts/), crossings, the oscillator model and its sweeps, the plots and their generator, the core cell's picture |

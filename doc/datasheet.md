@@ -19,11 +19,11 @@ oscillation for the counter flop.
 | VDDD | supply | 1.6 to 1.95 V | logic supply, sequencer, code buffers, counter flop |
 | VSS | ground | 0 V | common ground |
 | TANK | analog | TREF +/- 0.6 V regulated | sensor hot end, core gate |
-| TREF | analog out | 1.05 to 1.25 V | sensor cold end, the tank's DC level |
-| IREF | analog in | 10 uA sink | reference current, which your sink pulls out of the macro |
+| TREF | analog out | 1.17 to 1.21 V | sensor cold end, the tank's DC level |
+| IREF | analog in | 10 uA sink | reference current, which your sink pulls out of the macro; see the noise limit below |
 | VTH | analog in | TREF + 0.45 V | detector threshold |
 | CLK | in | VDDD | 1 MHz, sequencer and comparator |
-| EN | in | VDDD | high runs, low powers down |
+| EN | in | VDDD | high runs, low powers down whatever VDDD is |
 | READY | out | VDDD | the search is done and the code is held |
 | NOOSC | out | VDDD | full scale never cleared the threshold, CODE stays at 63 |
 | CODE[5:0] | out | VDDD | regulated code, exponent CODE[5:4], mantissa CODE[3:0] |
@@ -67,64 +67,75 @@ READY rises 122.5 us after EN with code 30.
 
 ## Electrical characteristics
 
-Every figure below comes from run H, the CI run of commit 7d30041 (`signoff run` on both configurations in a
-fresh clone), unless a line names another run. The core is the extracted layout (Magic, capacitance only) in
+Every figure below comes from run L, the CI run of commit d8bc835 (`signoff run` on the three configurations
+in a fresh clone), unless a line names another run. The core is the extracted layout (Magic, capacitance only) in
 every bench that holds it, and the other blocks are schematics. The corners are tt (1.8 V, 27 C), ss_cold
 (1.6 V, -40 C) and ff_hot (2.0 V, 125 C). The last column names the row of the specification.
 
 | Parameter | Conditions | Figure | Limit | Worst corner | Source | Row |
 |---|---|---|---|---|---|---|
 | Wake-up, EN to READY | Q 10 and 40, every corner | 119.5 us (116.5 to 119.5) | at most 150 us | ff_hot, Q 10 | extracted core | wakeup |
-| Amplitude after the search | Q 10 and 40, every corner | 0.440 V (0.440 to 0.457) | 0.40 to 0.60 V | ff_hot, Q 40 | extracted core | amplitude |
-| Amplitude under mismatch | tt, Q 20, 5 samples | 0.443 V (0.443 to 0.462) | 0.40 to 0.60 V | tt | extracted core | amplitude_mismatch |
-| Phase noise at 10 kHz, estimate | Q 20, every corner | -132.1 dBc/Hz (-134.6 to -132.1) | at most -125 dBc/Hz, aim -130 | ff_hot | extracted core | phase_noise, phase_noise_stretch |
-| Pushing, 1.6 to 2.0 V | fixed code, -40, 27 and 125 C | 9.7 ppm (2.3 to 9.7) | at most 500 ppm, aim 100 | ff_hot, 125 C | extracted core | pushing, pushing_stretch |
-| Power-down analog current | EN low | 0.171 uA | at most 5 uA | ff_hot | extracted core | powerdown_current |
-| Active current | tt, Q 20 | 0.435 mA | at most 1.0 mA | tt | extracted core | active_current |
-| Model against transistors | steady amplitude at three codes, Q 20 | 1.79 % (0.86 to 1.79) | at most 10 % | ff_hot | model and extracted core | model_fit |
+| Amplitude after the search | Q 10 and 40, every corner | 0.441 V (0.441 to 0.465) | 0.40 to 0.60 V | ff_hot, Q 40 | extracted core | amplitude |
+| Amplitude under mismatch | tt, Q 20, 5 samples | 0.445 V (0.445 to 0.468) | 0.40 to 0.60 V | tt | extracted core | amplitude_mismatch |
+| Phase noise at 10 kHz, estimate | Q 20, every corner | -132.1 dBc/Hz (-134.7 to -132.1) | at most -125 dBc/Hz, aim -130 | ff_hot | extracted core | phase_noise, phase_noise_stretch |
+| Phase noise at 10 kHz from flicker, estimate | Q 20, every corner | -139.9 dBc/Hz (-144.2 to -139.9) | at most -125 dBc/Hz | ff_hot | extracted core | flicker_phase_noise |
+| Pushing, 1.6 to 2.0 V | fixed code, settled supply, -40, 27 and 125 C | 18.7 ppm (0.8 to 18.7) | at most 500 ppm, aim 100 | ff_hot, 125 C | extracted core | pushing, pushing_stretch |
+| Power-down analog current | EN low | 0.513 uA | at most 5 uA | ff_hot | extracted core | powerdown_current |
+| Power-down analog current, VDDD off | EN and VDDD at 0 V after a run | 0.513 uA | at most 5 uA | ff_hot | extracted core | powerdown_current_noddd |
+| Active current | tt, Q 20 | 0.438 mA | at most 1.0 mA | tt | extracted core | active_current |
+| Model against transistors | steady amplitude at three codes, Q 20 | 1.65 % (1.04 to 1.65) | at most 10 % | ff_hot | model and extracted core | model_fit |
 | Count ratio, FOUT against the tank | tt, Q 20, and Q 10 and 40 at every corner | 1.000 | 0.999 to 1.001 | | extracted core | function_typical, function |
-| Smallest DAC step | 10 mismatch samples a corner | 2.27 % (2.27 to 3.36) | above 0 | ff_hot | extracted core | dac_monotonic |
+| Smallest DAC step | 10 mismatch samples a corner | 2.38 % (2.38 to 3.35) | above 0 | ff_hot | extracted core | dac_monotonic |
 | Squarer loop phase margin | every corner | 56.0 deg (56.0 to 65.2) | at least 45 deg | tt | schematic | squarer_stability |
 | Squarer start-up | every corner | 2.86 us (1.94 to 2.86) | at most 10 us | ss_cold | schematic | squarer_startup |
-| TREF loop phase margin | every corner | 79.6 deg (79.6 to 84.1) | at least 45 deg | tt | schematic | tref_stability |
-| TREF start-up | every corner | 7.44 us (5.89 to 7.44) | at most 10 us | ss_cold | schematic | tref_startup |
+| TREF loop phase margin | every corner | 77.1 deg (77.1 to 84.1) | at least 45 deg | ss_cold | schematic | tref_stability |
+| TREF start-up | every corner | 7.77 us (6.15 to 7.77) | at most 10 us | ff_hot | schematic | tref_startup |
 | Sequencer bench | Q 10 to 40, power-down, clock and enable cases | 0 failed checks of 261 | 0 | | RTL | logic_bench |
 | Sequencer reset | EN unknown, then low | 0 unknown outputs | 0 | | RTL | logic_reset |
 | Routed sequencer | slow and fast Liberty, 5 % derate | 0 violations, setup slack 794.89 ns, hold slack 0.113 ns | 0, at least 0 ns | fast Liberty for hold | routed sequencer | flow_violations, flow_setup_slack, flow_hold_slack |
 | Detector trip amplitude | every corner | 0.440 V (0.440 to 0.452) | 0.43 to 0.51 V | ff_hot | schematic | det_trip |
-| Tank frequency | Q 10 to 40, every corner | 3.28 to 3.47 MHz | | | extracted core | |
-| Second wake-up after 20 us of power-down | tt, Q 20 | 119.5 us, 0.449 V | at most 150 us | tt | extracted core | rewake_wakeup, rewake_amplitude |
+| Tail margin at the SRC trough | Q 10, 20 and 40, every corner | 71 mV (71 to 476) | at least 50 mV | ss_cold, Q 10 | extracted core | tail_margin |
+| TANK and SRC in power-down | EN falling in START (Q 40) and settled (Q 10), every corner | at least -10 uV | at least -0.1 V | tt, Q 40 | extracted core | powerdown_tank_min, powerdown_src_min |
+| Core gate stress from the fall of EN | as above | 1.975 V | at most 2.0 V | ff_hot | extracted core | powerdown_gate_stress |
+| Tank frequency | Q 10 to 40, every corner | 3.29 to 3.46 MHz | | | extracted core | |
+| Second wake-up after 10 us of power-down in START | tt, Q 20 | 119.5 us, 0.449 V | at most 150 us | tt | extracted core | rewake_wakeup, rewake_amplitude |
 
-The detector trip and the second wake-up are rows of the project's own, and the tank frequency has no row.
-The amplitude under mismatch and the pushing move slightly between runs of the same sources. In runs I
-and J, the CI runs of commits 0d62236 and 5d7073b, they were 0.440 V at least and 9.2 and 9.1 ppm at worst.
-The phase noise is an estimate from .noise with the loop opened at the core's gate and the core device at its
-large-signal gm, and flicker upconversion is not counted. The stretch aims of -130 dBc/Hz and 100 ppm are not
-limits. The pushing bench sets VDDA to 1.6 and 2.0 V itself, so the stretch row is printed as not measured.
-The small-signal loop gain at the regulated code runs from 1.26 to 3.14 over the corners and Q values, against
-the 1.3 to 2.0 that keeps the core weakly nonlinear. That row is not met and stands on the project's pending
-list.
+The flicker estimate, the detector trip, the tail margin, the power-down rows and the second wake-up are rows
+of the project's own, and the tank frequency has no row. The phase noise is an estimate from .noise with the
+loop opened at the core's gate and the core device at its large-signal gm, and flicker upconversion is not
+counted. The flicker estimate multiplies the flicker part of the tail current's and TREF's noise by the
+frequency's DC sensitivity to each. The stretch aims of -130 dBc/Hz and 100 ppm are not limits. The pushing
+bench runs the tank at 1.6 V and at 2.0 V, each from its own operating point. The small-signal loop gain at
+the regulated code runs from 1.27 to 3.20 over the corners and Q values, against the 1.3 to 2.0 that keeps the
+core weakly nonlinear. That row is not met and stands on the project's pending list.
 
 ## Area
 
-The drawn core cell (core device, divider and tail unit array with its dummies) measures 522 x 891 um (464,893
-um2), from the lvs check of run H. The other analog blocks are not drawn. From their schematics, their devices
-cover about 0.30 mm2, almost all of it the TREF filter capacitor of 2 nF in lacoil_bias. With a factor of 1.5
-to 1.8 for wiring and spacing, the macro's analog part is estimated at 0.9 to 1.0 mm2. This is an estimate,
-not a drawn figure. The flow sizes the sequencer's die for 30 % utilisation. In the flow bench of run H it
-routed on a die of 90.1 x 90.1 um, with its cells at 37 % of the core area after repair.
+The drawn core cell (core device, divider and tail unit array with its dummies) measures 522 x 891 um (464,890
+um2), from the lvs check of run L. The other analog blocks are not drawn. From their schematics, their devices
+cover about 0.32 mm2, almost all of it the TREF filter capacitor of 2 nF in lacoil_bias, with about 0.02 mm2 for
+the reference filter's resistors and capacitors. With a factor of 1.5 to 1.8 for wiring and spacing, the macro's
+analog part is estimated at 0.95 to 1.05 mm2. This is an estimate, not a drawn figure. The flow sizes the
+sequencer's die for 30 % utilisation. In the flow bench of run L it routed on a die of 90.1 x 90.1 um.
 
 ## Power-down and re-enable
 
 When EN is low, every analog block's current is cut, the bias lines are pulled to their off rails, TREF is
-discharged to VSS, the comparator's clock is gated and the code returns to 0. The analog supply then draws
-0.17 uA at 2.0 V, ff, 125 C. Every wake-up therefore starts from the same state. You may drop EN at any time,
-in START, in a trial or after READY. The sequencer returns to OFF at once, and the next rising EN gives a full
-search. After 20 us of power-down inside the first search, the second wake-up took 119.5 us at tt, Q 20.
+discharged to VSS, the comparator's clock is gated and the code returns to 0. Two release switches carry TANK
+and SRC down with TREF, so neither goes more than microvolts below VSS whenever you drop EN, even in START at
+full scale, and the core's gate oxide stays within 2.0 V. The analog supply then draws 0.51 uA at 2.0 V, ff,
+125 C, also with VDDD off. Every wake-up therefore starts from the same state. You may drop EN at any time, in
+START, in a trial or after READY. The sequencer returns to OFF at once, and the next rising EN gives a full
+search. After 10 us of power-down during START, the second wake-up took 119.5 us at tt, Q 20.
 
 ## Conditions of use
 
-- Keep EN low until VDDD is valid. The sequencer has no reset of its own, and EN low resets it.
+- Raise EN only once VDDA and VDDD are both valid. The sequencer has no reset of its own, and EN low resets it.
+- EN low powers the macro down whatever VDDD is, so you may switch VDDD off while EN is low. EN's input inverter
+  runs on VDDA, and EN at VDDD keeps it off with VDDD up to 0.4 V below VDDA.
+- Keep the current noise of your IREF sink at 10 kHz at or below 82 pA/sqrt(Hz). That keeps the flicker part of
+  the phase noise within -130 dBc/Hz at every corner (flicker bench, run L; 129, 191 and 82 pA/sqrt(Hz) at tt,
+  ss_cold and ff_hot). The bench's sink, a mirror of 4 x 2 um NMOS devices, puts 16 to 20 pA/sqrt(Hz) into the pin.
 - Hold VTH within 10 mV of TREF + 0.45 V by 15 us after EN rises. The sequencer accepts no comparator sample
   before cycle 18, and the threshold follower tracks VTH from then on.
 - Sink 10 uA from IREF through a source whose output resistance is that of a mirror or higher.
