@@ -450,3 +450,13 @@ release over a few microseconds leave 0.14 % at ff_hot and 0.08 % at tt.
 The first kick's switch took ENA, which was not a port of the bypass subcircuit, so its gate was a floating
 net of its own. The operating point failed (singular matrix, then gmin and source stepping) and ngspice went
 on from a transient operating point, and the kick did nothing. ENA is now a port of the bypass.
+
+## DAC sweep in fewer simulator runs
+The DAC bench's 64-point DC sweep falls back to gmin stepping at every point, which takes about 35 to 60 s a run
+at nominal, and the row dac_monotonic runs it 30 times. Two other ways of taking all 64 codes in one run were
+tried at tt against the DC sweep. Code lines that move linearly between neighbouring codes in quarter steps made
+Newton start closer to each solution, but the half-on switches needed gmin stepping at almost every point and
+the run took four times as long. A transient staircase of the codes took 12 s, but the tail currents at the end
+of each step were up to 3.5 % off the DC figures even with 8 us a code, because every code change kicks the
+filtered bias lines and the held SRC through C2, so the smallest step read 0.37 % against 3.18 %. Neither was
+adopted, and the bench keeps the DC sweep. The DAC's planted fault now reruns only the nominal row's three runs.
