@@ -209,12 +209,13 @@ the figures below on the earlier clamp and, in run L, with the switches.
 | ff_hot, 10 | 0.1 mV, now 0.2 mV | -0.169 V, now 0.3 mV | 1.994 V, now 1.975 V | -0.079 V, now 0.3 mV |
 | ff_hot, 40 | -0.449 V, now 0.2 mV | -0.070 V, now 0.3 mV | 2.449 V, now 1.975 V | 0.078 V, now 0.3 mV |
 
-The earlier figures come from `signoff sim` of the same deck on the earlier clamp. The stress window closes once
-TREF and the tank are within 50 mV of VSS, after which the core rests with VDDA across it, as in any power-down.
-In operation the switches' gates sit at VSS and they leak at most 1.1 nA (ff_hot, Q 40). The TANK switch will need the thick-oxide layer when the clamp is drawn. At tt, Q 20 the
-switches moved neither the amplitude (0.48734 against 0.48735 V) nor the phase noise (-133.47 dBc/Hz) of the
-phase-noise bench. The power-down current rose from 0.17 to 0.51 uA at ff_hot, most of it the core device's
-leakage with SRC now held at VSS.
+The earlier figures come from `signoff sim` of the same deck on the earlier clamp. The stress window closes
+once TREF and the tank are within 50 mV of VSS, after which the core rests with VDDA across it, as in any
+power-down. In operation the switches' gates sit at VSS and they leak at most 1.1 nA (ff_hot, Q 40). The TANK
+switch will need the thick-oxide layer when the clamp is drawn. At tt, Q 20 the switches moved neither the
+amplitude (0.48734 against 0.48735 V) nor the phase noise (-133.47 dBc/Hz) of the phase-noise bench. The power-
+down current rose from 0.17 to 0.51 uA at ff_hot, most of it the core device's leakage with SRC now held at
+VSS.
 
 The EN level shifter's input inverter runs on VDDA with a high-V_T PMOS, so EN low powers the macro down
 whatever VDDD is. Before, with EN and VDDD at 0 V after a run, ENA stayed high and the macro drew 874 uA at
