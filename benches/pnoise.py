@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lacoil import headroom, noise_table, phase_noise, spice, waveform, wake  # noqa: E402
+from lacoil import headroom, noise_table, phase_noise, search, spice, waveform, wake  # noqa: E402
 
 INDUCTANCE = 4.7e-6
 TANK_C = 330e-12
@@ -172,17 +172,8 @@ class Core:
         return self.cache[code]
 
     def regulated_code(self):
-        """Lowest code whose steady amplitude reaches the detector's trip, by a six-step search."""
-        low, high = 0, 63
-        while low < high:
-            middle = (low + high) // 2
-            if self.oscillate(middle)[0] >= TRIP_V:
-                high = middle
-            else:
-                low = middle + 1
-        if self.oscillate(low)[0] < TRIP_V:
-            raise RuntimeError(f"full scale does not reach {TRIP_V} V")
-        return low
+        """Lowest code whose steady amplitude reaches the detector's trip, by the predicting search."""
+        return search.lowest_reaching(lambda code: self.oscillate(code)[0], TRIP_V)
 
     def admittance(self, code, frequency):
         """Loop gain, r and k from the small-signal admittance at TANK without the sensor."""

@@ -195,3 +195,53 @@ def run(read, low, high, overlap):
 
     check(trials, low, high, overlap)
     return search.best, trials
+
+
+
+def lowest_reaching(amplitude_at, target, first=FULL_SCALE // 2):
+    """Lowest code whose steady amplitude reaches target, with amplitude_at(code) taken to rise with the code.
+
+    Each trial goes to the code that the amplitudes known so far predict, or halves the open range while
+    no trial oscillates or the prediction falls outside it, and the search ends when two neighbouring codes straddle the target. It ends
+    where a binary search ends, in fewer runs because the amplitude rises nearly in proportion to the
+    tail current.
+    """
+    known = {}
+    below, above = -1, FULL_SCALE + 1
+    code = first
+    while True:
+        known[code] = amplitude_at(code)
+        if known[code] >= target:
+            above = code
+        else:
+            below = code
+        if below == FULL_SCALE:
+            raise ValueError(f"full scale reaches {known[code]:.4f} V, below {target} V")
+        if above - below == 1:
+            return above
+
+        # Halve the range where the law gives nothing or contradicts a known verdict
+        predicted = predicted_code(known, target)
+        if predicted is None or not below < predicted <= above:
+            code = (below + above) // 2
+        else:
+            code = min(predicted, above - 1)
+
+
+def predicted_code(known, target):
+    """Lowest code predicted to reach target, or None while no known code oscillates.
+
+    The amplitude is taken as linear in the tail current through the two oscillating codes nearest to
+    target in amplitude, or as proportional to it when only one code oscillates or the two do not rise.
+    """
+    points = sorted((abs(amplitude - target), code, amplitude) for code, amplitude in known.items() if amplitude > 0)
+    if not points:
+        return None
+    _, code, amplitude = points[0]
+    needed = tail_units(code) * target / amplitude
+    if len(points) > 1:
+        _, other_code, other_amplitude = points[1]
+        slope = (other_amplitude - amplitude) / (tail_units(other_code) - tail_units(code))
+        if slope > 0:
+            needed = tail_units(code) + (target - amplitude) / slope
+    return next((candidate for candidate in range(FULL_SCALE + 1) if tail_units(candidate) >= needed), FULL_SCALE)

@@ -178,3 +178,37 @@ def test_envelope_with_scattered_group_means_counts_as_flat():
     assert settling.final == pytest.approx(0.47, abs=1e-6)
     with pytest.raises(ValueError):
         search.envelope(times, peaks, 1e-6, 7, 1e-4, scatter=-1e-3)
+
+
+def lowest_by_scan(amplitudes, target):
+    return next(code for code in range(64) if amplitudes[code] >= target)
+
+
+def test_lowest_reaching_ends_where_a_scan_ends():
+    curves = {}
+    for onset in (20, 40, 80, 200):
+        for slope in (0.002, 0.011, 0.05):
+            curves[f"square onset {onset} slope {slope}"] = table(onset, slope)
+    for onset in (10, 60):
+        curves[f"linear onset {onset}"] = {code: max(search.tail_units(code) - onset, 0) * 0.004 for code in range(64)}
+        curves[f"saturating onset {onset}"] = {
+            code: 0.9 * math.tanh(max(search.tail_units(code) - onset, 0) / 150) for code in range(64)}
+    for name, amplitudes in curves.items():
+        for target in (0.25, 0.47, 0.6):
+            if amplitudes[63] < target:
+                with pytest.raises(ValueError):
+                    search.lowest_reaching(amplitudes.__getitem__, target)
+                continue
+            runs = []
+            found = search.lowest_reaching(lambda code: runs.append(code) or amplitudes[code], target)
+            print(f"{name}, target {target} V: code {found} after {len(runs)} runs {runs}")
+            assert found == lowest_by_scan(amplitudes, target)
+            assert len(set(runs)) == len(runs)
+
+
+def test_predicted_code_halves_while_nothing_oscillates():
+    assert search.predicted_code({31: 0.0}, 0.47) is None
+    assert search.predicted_code({31: 0.235}, 0.47) == search.predicted_code({31: 0.235, 10: 0.0}, 0.47)
+    amplitudes = {code: search.tail_units(code) * 3e-3 for code in range(64)}
+    known = {31: amplitudes[31], 47: amplitudes[47]}
+    assert search.predicted_code(known, 0.47) == lowest_by_scan(amplitudes, 0.47)
