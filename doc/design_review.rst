@@ -298,8 +298,8 @@ Review of revision 3
      - 150 CPU minutes at most; rewake drops EN in START for 10 us and runs in a configuration of its own beside
        the wake-ups; the DAC's planted fault is judged on a nominal row at three corners instead of 30 mismatch
        runs.
-     - the README's CI record. Not met: run L took 32.8 minutes on 8 cores and 229 CPU minutes (ci-time in
-       signoff/pending).
+     - the README's CI record. Not met: run M took 25.8 minutes on 8 cores and 187 CPU minutes, of which the
+       eight whole-circuit wake-ups took about 120 (ci-time in signoff/pending).
    * - U6
      - The TANK release switch only clamps the trough until TREF falls, since its overdrive is negative with
        its gate at VDDA and its source near TREF.

@@ -129,7 +129,9 @@ as 27.5 ppm at ss_cold, -40 C (design failure notes, "Pushing read the bias filt
 figures that the extraction's order had moved between earlier runs (design failure notes, "Extracted netlist
 in Magic's order") were equal in runs K and L: amplitude_mismatch 0.445 V at its least in both. The drift
 between CI runs of the same sources that runs H to J showed came from Magic writing the extracted capacitors
-in another order on each run, and the extraction now writes one order.
+in another order on each run, and the extraction now writes one order. Run M, the CI run of commit e3aaea7
+with the phase-noise bench's predicting code search, gave every figure of both tables again, to the digits
+shown, and caught the four planted faults.
 
 The drawn core's own configuration (signoff/lacoil_core.toml) passed DRC, LVS (527 devices and 11 ports) and
 extraction in run L, and lvs caught its planted fault. Its phase-noise row stays open until the blocks that its
@@ -382,41 +384,47 @@ its own so that it starts beside the first wake-ups instead of after every locke
 |---|---|---|---|---|
 | K | 3b3b1cc | 30.5 min | 210 | OPEN, OPEN, PASS |
 | L | d8bc835 | 32.8 min | 229 | OPEN, OPEN, PASS |
+| M | e3aaea7 | 25.8 min | 187 | OPEN, OPEN, PASS |
 
-Both runs took `/usr/bin/time` around `.ci/run` in a fresh clone with an empty HOME on this 8-core machine,
-builds, layout, Python tests, the three sign-offs and the four planted faults included. Neither meets the
-aim of 30 minutes on 8 cores nor the budget of 150 CPU minutes, and at about two thirds of a wall minute per CPU
-minute a 2-core machine would need about 150 minutes, past CI's limit. The item stands in signoff/pending as
-ci-time. This machine runs the same decks about 1.4 times slower than the one on which runs H to J were timed:
-the wake-up deck of commit 724e2ba took 10.8 CPU minutes here against 7.7 there. The seven wake-ups and the
-re-wake, which the specification's rows and the re-wake's row need as whole-circuit runs, take about 95 CPU
-minutes here.
+Each run took `/usr/bin/time` around `.ci/run` in a fresh clone with an empty HOME on an 8-core machine,
+builds, layout, Python tests, the three sign-offs and the four planted faults included. Run M meets the aim of
+30 minutes on 8 cores but not the budget of 150 CPU minutes, and a 2-core machine would need at least 94
+minutes for it. The item stands in signoff/pending as ci-time. The seven wake-ups and the re-wake, which the
+specification's rows and the re-wake's row need as whole-circuit runs, took about 120 of run M's minutes, so
+the budget cannot be met while each of them takes more than about 10 minutes. The settings and structures tried on
+the wake-up deck are in the design failure notes ("Dummy cells slowed every whole-circuit run" and "Simulator
+settings for the wake-up deck") and in "signoff, ngspice and kit notes" (section ngspice).
 
-| Deck | CPU minutes a run on one core | Source of the figure |
-|---|---|---|
-| wake, tt, Q 20 | 12.2 | commit 3b3b1cc, beside five other runs |
-| rewake | 10.9 | commit d6d6adc, beside other runs |
-| push, one temperature | 2.55 | commit d8bc835, tt and ss_cold |
-| pnoise, one Q | 2.0 | ff_hot, Q 10, commit 3b3b1cc |
-| flicker | 3.1 | ff_hot, commit 3b3b1cc |
-| model | 1.4 | ff_hot, commit 3b3b1cc |
-| search, one sample | not measured alone | 1.8 wall minutes a sample in run L |
-| pd (ff_hot) | 1.5 | the pd deck with its VDDD-off case |
-| dac, one sample | 0.59 | ff_hot without mismatch, commit 3b3b1cc |
-| pdentry | 0.42 to 0.62 | ff_hot, Q 40 and tt, Q 10 |
-| compliance | 0.27 to 0.40 | three corners, commit d8bc835 |
-| start, one Q | 0.35 | ff_hot, Q 40 |
-| det | 0.25 | run H's sources |
-| sqloop, sqstart, trefloop, trefstart, seqtb | under 0.1 each | |
-| flow | 1.9 | its own count in run H |
+| Deck | Runs in CI | Minutes a run | Minutes in all |
+|---|---|---|---|
+| wake | 7 | 14.1 to 15.7 | 103.7 |
+| rewake | 1 | 16.0 | 16.0 |
+| push, one temperature | 9 | 2.5 to 3.2 | 26.9 |
+| pnoise, one Q | 12 | 0.9 to 2.3 | 19.7 |
+| dac | 33 | 0.1 to 0.4 | 9.1 |
+| flicker | 3 | 2.9 to 3.0 | 8.8 |
+| search, one sample | 5 | 1.0 to 2.2 | 6.8 |
+| model | 3 | 1.3 to 1.4 | 4.0 |
+| pdentry | 6 | 0.3 to 0.7 | 2.9 |
+| pd | 1 | 2.5 | 2.5 |
+| start | 6 | 0.3 | 1.8 |
+| flow | 1 | 1.7 | 1.7 |
+| det, compliance | 6 | 0.2 to 0.3 | 1.3 |
+| sqloop, sqstart, trefloop, trefstart, seqtb | 13 | under 0.1 | 0.3 |
 
-The CPU minutes are user and system time of `signoff sim CONFIG BENCH --corner CORNER -j 1`, signoff's own
-work included, with up to five other runs on the machine, so they are upper bounds for a quiet core. The
-phase-noise bench starts each trial at the trip amplitude and runs it 24 us instead of 40 us, which took its
-run at tt, Q 20 from 3.6 to 2.2 CPU minutes with the same code, amplitude and estimate. The compliance bench
-sweeps in 25 mV steps and then in 2 mV steps around the crossing, which took it from about 1.2 to 0.3 CPU
-minutes for the same compliance within 0.5 mV. The DAC's planted fault is judged on the nominal row, 3 runs in
-place of 30.
+The table gives, for each run of run M, the time from the first to the last file written in its folder under
+build/signoff, with up to eight runs sharing the eight cores. Each run is one ngspice process on one thread,
+so its time is close to its CPU time on a loaded core. The same decks run faster on a quiet core: the wake-up
+at tt, Q 20 of commit 3b3b1cc took 12.2 CPU minutes beside five other runs, and the phase-noise bench took 3.5
+CPU minutes for its three Q at tt on an otherwise idle machine at commit e3aaea7.
+
+The phase-noise bench starts each trial at the trip amplitude and runs it 24 us instead of 40 us, which took its
+run at tt, Q 20 from 3.6 to 2.2 CPU minutes with the same code, amplitude and estimate. It then predicts each
+trial's code from the amplitudes found so far, with the amplitude taken as linear in the tail current, and ends
+at the code that a binary search gives. At tt it found codes 50, 31 and 13 for Q 10, 20 and 40 in 5, 3 and 4
+trials where the binary search took 6 or 7. The compliance bench sweeps in 25 mV steps and then in 2 mV steps
+around the crossing, which took it from about 1.2 to 0.3 CPU minutes for the same compliance within 0.5 mV. The
+DAC's planted fault is judged on the nominal row, 3 runs in place of 30.
 
 ## Layout of the repository
 

@@ -460,3 +460,11 @@ the run took four times as long. A transient staircase of the codes took 12 s, b
 of each step were up to 3.5 % off the DC figures even with 8 us a code, because every code change kicks the
 filtered bias lines and the held SRC through C2, so the smallest step read 0.37 % against 3.18 %. Neither was
 adopted, and the bench keeps the DC sweep. The DAC's planted fault now reruns only the nominal row's three runs.
+
+A third way ran one operating point a code in a control loop of one ngspice process, with the last solution as
+the next code's start and 500 iterations allowed before gmin stepping. At tt it took 9.5 s against 40 s for the
+sweep with the same currents and steps, but at ff_hot it took 33 to 61 s and at ss_cold 27 to 49 s against
+about 30 s for the sweep, so it was not adopted either. The fallback to gmin stepping happens inside
+lacoil_bias: the bias block alone falls back on every point, even when one code is solved three times in a row,
+and it still did so with each of its groups of devices, its MOS capacitors and its filters taken out one at a
+time.
