@@ -18,18 +18,18 @@ $(MODEL_OSDI): model/lacoil.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# Draw the core cell with the klayout module of $(PYTHON_EXE)
+# Draw each cell with the klayout module of $(PYTHON_EXE), one script a cell in layout/
+LAYOUT_CELLS := lacoil_core
 CORE_GDS := build/layout/lacoil_core.gds
-CORE_EXTRACTED := build/layout/lacoil_core.spice
-layout: $(CORE_GDS) $(CORE_EXTRACTED)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(LAYOUT_CELLS:%=build/layout/%.spice)
 
-$(CORE_GDS): layout/core.py
+build/layout/lacoil_%.gds: layout/%.py layout/draw.py
 	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE must name a Python that has the klayout module" >&2; exit 1; }
-	$(PYTHON_EXE) layout/core.py $@
+	$(PYTHON_EXE) $< $@
 
-# Extract the drawn core in Magic, capacitance only, with parallel fingers merged
-$(CORE_EXTRACTED): $(CORE_GDS) layout/extract.py circuits/lacoil_core.spice
-	$(PYTHON) layout/extract.py $(CORE_GDS) $@
+# Extract each drawn cell in Magic, capacitance only, with parallel fingers merged
+build/layout/%.spice: build/layout/%.gds layout/extract.py circuits/%.spice
+	$(PYTHON) layout/extract.py $< $@
 
 # Render the drawn core cell for the documentation
 layout-plot: $(CORE_GDS)

@@ -1,35 +1,13 @@
 """Core cell layout"""
 
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as db
+from draw import (BAR, CONTACTED, RAIL_GAP, Canvas, drains, rail, ring_contact, sources, span, tap_ring,
+                  transistor, via2, via3, via12)
 
 CELL = "lacoil_core"
-
-LAYERS = {
-    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "capm": (89, 44), "boundary": (235, 4),
-}
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-
-# Cuts, size and space
-CUTS = {
-    "licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17),
-    "via2": (0.2, 0.2), "via3": (0.2, 0.2),
-}
-
-# Transistor pitch parts
-CONTACTED = 0.34
-BAR_GAP = 0.3
-BAR = 0.5
-ENDCAP = 0.13
-RAIL_GAP = 0.15
 
 # Core device finger groups
 # Each group has its own diffusion and drain rail, so a later group switch connects to its drain alone.
@@ -92,148 +70,6 @@ UNIT_FINGER_WIDTH = 4.0
 # Buses under the unit array, top to bottom, (height, gap above)
 UNIT_BUSES = [("VB_CAS", 1.0), ("VB_CS", 1.0), ("M0", 1.0), ("M1", 1.0), ("M2", 1.0), ("M3", 1.0),
               ("VDDA", 1.0), ("VSS", 2.0)]
-
-
-def nm(value):
-    return int(round(value * 200)) * 5
-
-
-class Canvas:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-        self.indexes = {}
-
-    def layer(self, name):
-        if name not in self.indexes:
-            number, datatype = LAYERS.get(name) or LABELS[name.removesuffix(".label")]
-            self.indexes[name] = self.layout.layer(number, datatype)
-        return self.indexes[name]
-
-    def box(self, layer, x1, y1, x2, y2):
-        if x2 <= x1 or y2 <= y1:
-            raise ValueError(f"empty {layer} box {x1}, {y1}, {x2}, {y2}")
-        self.cell.shapes(self.layer(layer)).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
-
-    def label(self, metal, text, x, y):
-        self.cell.shapes(self.layer(metal + ".label")).insert(db.Text(text, nm(x), nm(y)))
-
-    def cuts(self, layer, x1, y1, x2, y2, pitch=None):
-        """Fill a box with a centred grid of cuts; the box is where the cuts may lie."""
-        size, space = CUTS[layer]
-        step = pitch or size + space
-        columns = math.floor((x2 - x1 - size) / step + 1e-6) + 1
-        rows = math.floor((y2 - y1 - size) / step + 1e-6) + 1
-        if columns < 1 or rows < 1:
-            raise ValueError(f"no room for {layer} in {x1}, {y1}, {x2}, {y2}")
-        left = (x1 + x2 - (columns - 1) * step - size) / 2
-        bottom = (y1 + y2 - (rows - 1) * step - size) / 2
-        for i in range(columns):
-            for j in range(rows):
-                x, y = left + i * step, bottom + j * step
-                self.box(layer, x, y, x + size, y + size)
-
-    def write(self, path):
-        path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
-
-
-@dataclass
-class Transistor:
-    x1: float
-    x2: float
-    y1: float
-    y2: float
-    centres: list
-    bars: dict
-
-
-def span(fingers, length):
-    """Width of a device's diffusion."""
-    return (fingers + 1) * CONTACTED + fingers * length
-
-
-def contact_strip(canvas, x_centre, y1, y2):
-    """Licon, li, mcon and met1 up one source or drain."""
-    half = 0.085
-    canvas.cuts("licon", x_centre - half, y1 + 0.12, x_centre + half, y2 - 0.12)
-    canvas.box("li", x_centre - half, y1 + 0.04, x_centre + half, y2 - 0.04)
-    canvas.cuts("mcon", x_centre - half, y1 + 0.12, x_centre + half, y2 - 0.12)
-    canvas.box("met1", x_centre - 0.13, y1 + 0.06, x_centre + 0.13, y2 - 0.06)
-
-
-def gate_bar(canvas, x1, x2, y1):
-    """Poly bar with licon, li, mcon and met1 over it."""
-    y2 = y1 + BAR
-    canvas.box("poly", x1, y1, x2, y2)
-    canvas.box("npc", x1 - 0.1, y1, x2 + 0.1, y2)
-    canvas.cuts("licon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
-    canvas.box("li", x1, y1, x2, y2)
-    canvas.cuts("mcon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
-    canvas.box("met1", x1, y1, x2, y2)
-
-
-def transistor(canvas, x, y, fingers, width, length, bars=("bottom",), low_vt=False):
-    """An n-channel device with vertical fingers; even strips are sources, odd strips drains."""
-    x2 = x + span(fingers, length)
-    y2 = y + width
-    canvas.box("diff", x, y, x2, y2)
-    canvas.box("nsdm", x - 0.125, y - 0.125, x2 + 0.125, y2 + 0.125)
-    if low_vt:
-        canvas.box("lvtn", x - 0.18, y - 0.18, x2 + 0.18, y2 + 0.18)
-
-    # Draw the gates out to their bars
-    low = y - BAR_GAP - BAR if "bottom" in bars else y - ENDCAP
-    high = y2 + BAR_GAP + BAR if "top" in bars else y2 + ENDCAP
-    gates = [x + CONTACTED + i * (CONTACTED + length) for i in range(fingers)]
-    for gate in gates:
-        canvas.box("poly", gate, low, gate + length, high)
-    found = {}
-    if "bottom" in bars:
-        gate_bar(canvas, gates[0], gates[-1] + length, y - BAR_GAP - BAR)
-        found["bottom"] = (gates[0], y - BAR_GAP - BAR, gates[-1] + length, y - BAR_GAP)
-    if "top" in bars:
-        gate_bar(canvas, gates[0], gates[-1] + length, y2 + BAR_GAP)
-        found["top"] = (gates[0], y2 + BAR_GAP, gates[-1] + length, y2 + BAR_GAP + BAR)
-
-    # Contact every source and drain
-    centres = [x + CONTACTED / 2 + i * (CONTACTED + length) for i in range(fingers + 1)]
-    for centre in centres:
-        contact_strip(canvas, centre, y, y2)
-    return Transistor(x, x2, y, y2, centres, found)
-
-
-def rail(canvas, device, strips, y1, y2):
-    """Met2 rail over a device, tied to the given strips by via1."""
-    canvas.box("met2", device.x1, y1, device.x2, y2)
-    low, high = max(y1, device.y1) + 0.1, min(y2, device.y2) - 0.1
-    for index in strips:
-        centre = device.centres[index]
-        canvas.cuts("via1", centre - 0.075, low, centre + 0.075, high)
-
-
-def sources(device):
-    return range(0, len(device.centres), 2)
-
-
-def drains(device):
-    return range(1, len(device.centres), 2)
-
-
-def via12(canvas, x1, y1, x2, y2):
-    """Met1 to met3 in one box."""
-    canvas.box("met2", x1, y1, x2, y2)
-    canvas.cuts("via1", x1 + 0.06, y1 + 0.09, x2 - 0.06, y2 - 0.09)
-    canvas.cuts("via2", x1 + 0.09, y1 + 0.09, x2 - 0.09, y2 - 0.09)
-
-
-def via2(canvas, x1, y1, x2, y2):
-    canvas.cuts("via2", x1 + 0.09, y1 + 0.09, x2 - 0.09, y2 - 0.09)
-
-
-def via3(canvas, x1, y1, x2, y2):
-    canvas.cuts("via3", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
 
 
 # Tail unit cell
@@ -362,31 +198,6 @@ def core_device(canvas, x, y, groups):
         rail(canvas, device, sources(device), *source_rail)
         rail(canvas, device, drains(device), *drain_rail)
     return devices, source_rail, drain_rail
-
-
-def tap_ring(canvas, x1, y1, x2, y2, kind):
-    """Tap ring of 0.6 um with licon and li; p+ in the p-well, n+ in the n-well."""
-    width = 0.6
-    sides = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2), (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)]
-    implant = "psdm" if kind == "p" else "nsdm"
-    canvas.box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y1 + width + 0.125)
-    canvas.box(implant, x1 - 0.125, y2 - width - 0.125, x2 + 0.125, y2 + 0.125)
-    canvas.box(implant, x1 - 0.125, y1 - 0.125, x1 + width + 0.125, y2 + 0.125)
-    canvas.box(implant, x2 - width - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    for sx1, sy1, sx2, sy2 in sides:
-        canvas.box("tap", sx1, sy1, sx2, sy2)
-        canvas.box("li", sx1, sy1, sx2, sy2)
-    for sx1, sy1, sx2, sy2 in sides[:2]:
-        canvas.cuts("licon", sx1 + 0.3, sy1 + 0.2, sx2 - 0.3, sy2 - 0.2)
-    for sx1, sy1, sx2, sy2 in sides[2:]:
-        canvas.cuts("licon", sx1 + 0.2, sy1 + 0.9, sx2 - 0.2, sy2 - 0.9)
-
-
-def ring_contact(canvas, x1, y1, x2, y2):
-    """Li of a ring up to a met2 rail that crosses it."""
-    canvas.cuts("mcon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
-    canvas.box("met1", x1 + 0.02, y1, x2 - 0.02, y2)
-    canvas.cuts("via1", x1 + 0.1, y1 + 0.15, x2 - 0.1, y2 - 0.15)
 
 
 def core_block(canvas, x, y):

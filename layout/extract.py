@@ -1,4 +1,4 @@
-"""Core cell extraction"""
+"""Cell extraction"""
 
 import os
 import re
@@ -6,9 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-CELL = "lacoil_core"
 ROOT = Path(__file__).resolve().parents[1]
-SCHEMATIC = ROOT / "circuits" / f"{CELL}.spice"
 
 # Magic extracts capacitance only and merges parallel fingers of equal size into one device with m.
 # Each finger would otherwise be a device of its own, and every bench that holds the core would run about
@@ -35,13 +33,14 @@ quit -noprompt
 """
 
 
-def schematic_ports():
+def schematic_ports(cell="lacoil_core"):
     """The port order of the schematic's subcircuit."""
-    for line in SCHEMATIC.read_text().splitlines():
+    schematic = ROOT / "circuits" / f"{cell}.spice"
+    for line in schematic.read_text().splitlines():
         words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == CELL:
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return words[2:]
-    raise RuntimeError(f"{SCHEMATIC} has no .subckt {CELL}")
+    raise RuntimeError(f"{schematic} has no .subckt {cell}")
 
 
 def shorted(words):
@@ -60,7 +59,7 @@ def capacitor_words(words):
     return [words[0], first, second, *words[3:]]
 
 
-def tidy(text, ports):
+def tidy(text, ports, cell="lacoil_core"):
     """Give the subcircuit the schematic's port order, plain net names, mult beside m, and a fixed order.
 
     Magic writes the same elements in a different order from run to run, and the simulated result moves with
@@ -73,9 +72,9 @@ def tidy(text, ports):
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
-            if words[1] != CELL or sorted(words[2:]) != sorted(ports):
+            if words[1] != cell or sorted(words[2:]) != sorted(ports):
                 raise RuntimeError(f"extracted ports {words[2:]} differ from the schematic's {ports}")
-            head.append(" ".join([".subckt", CELL, *ports]))
+            head.append(" ".join([".subckt", cell, *ports]))
             found += 1
         elif keyword == ".ends":
             ended = True
@@ -116,14 +115,15 @@ def tidy(text, ports):
 
 def main():
     gds, output = Path(sys.argv[1]).resolve(), Path(sys.argv[2]).resolve()
-    folder = output.parent / "extract"
+    cell = gds.stem
+    folder = output.parent / "extract" / cell
     folder.mkdir(parents=True, exist_ok=True)
-    raw = folder / f"{CELL}.magic.spice"
+    raw = folder / f"{cell}.magic.spice"
     raw.unlink(missing_ok=True)
-    (folder / "extract.tcl").write_text(SCRIPT.format(gds=gds, cell=CELL, raw=raw))
+    (folder / "extract.tcl").write_text(SCRIPT.format(gds=gds, cell=cell, raw=raw))
 
     # Run Magic with the kit's setup
-    print(f"extracting {CELL} from {gds}")
+    print(f"extracting {cell} from {gds}")
     rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"],
                             cwd=folder, capture_output=True, text=True)
@@ -132,7 +132,7 @@ def main():
         raise SystemExit(f"extract: Magic failed, see {folder / 'extract.log'}")
 
     # Write the netlist
-    text = tidy(raw.read_text(), schematic_ports())
+    text = tidy(raw.read_text(), schematic_ports(cell), cell)
     output.write_text(text)
     devices = sum(1 for line in text.splitlines() if line.startswith("X"))
     capacitors = sum(1 for line in text.splitlines() if line.startswith("C"))
