@@ -19,22 +19,24 @@ $(MODEL_OSDI): model/lacoil.va
 	openvaf $< -o $@
 
 # Draw each cell with the klayout module of $(PYTHON_EXE), one script a cell in layout/
-LAYOUT_CELLS := lacoil_core
-CORE_GDS := build/layout/lacoil_core.gds
+LAYOUT_CELLS := lacoil_core lacoil_dac lacoil_bias lacoil_clamp
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(LAYOUT_CELLS:%=build/layout/%.spice)
 
 build/layout/lacoil_%.gds: layout/%.py layout/draw.py
 	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE must name a Python that has the klayout module" >&2; exit 1; }
 	$(PYTHON_EXE) $< $@
 
+# Draw the DAC's exponent replicas with the core's unit cell function
+build/layout/lacoil_dac.gds: layout/core.py
+
 # Extract each drawn cell in Magic, capacitance only, with parallel fingers merged
 build/layout/%.spice: build/layout/%.gds layout/extract.py circuits/%.spice
 	$(PYTHON) layout/extract.py $< $@
 
-# Render the drawn core cell for the documentation
-layout-plot: $(CORE_GDS)
+# Render each drawn cell for the documentation
+layout-plot: $(LAYOUT_CELLS:%=build/layout/%.gds)
 	@test -n "$(PYTHON_EXE)" || { echo "layout-plot: PYTHON_EXE must name a Python that has the klayout module" >&2; exit 1; }
-	$(PYTHON_EXE) layout/plot.py $(CORE_GDS) doc/core_layout.png
+	for cell in $(LAYOUT_CELLS:lacoil_%=%); do $(PYTHON_EXE) layout/plot.py build/layout/lacoil_$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # Run one wake-up at the typical corner, Q 20, without mismatch samples
 sim: seq layout

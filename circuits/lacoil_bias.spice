@@ -127,17 +127,6 @@ XMBL TREF VBNF BLS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2
 XMBLS BLS ENA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8 $ 8 switch units
 XMDIS TREF ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ empties C_T in about 5 us
 XCT TREF VSS lacoil_bias_tcap
-
-* wire loads
-Cw_dac IB_DAC VSS 20f $ wire estimate
-Cw_det IB_DET VSS 20f $ wire estimate
-Cw_sq IB_SQ VSS 20f $ wire estimate
-Cw_cl IB_CL VSS 20f $ wire estimate
-Cw_ena ENA VSS 50f $ wire estimate
-Cw_enab ENA_B VSS 30f $ wire estimate
-Cw_tr TR VSS 5f $ wire estimate
-Cw_ob OB VSS 5f $ wire estimate
-Cw_pg PG VSS 50f $ wire estimate
 .ends lacoil_bias_core
 
 * EN level shifter to VDDA
@@ -160,8 +149,6 @@ XMB1P ENA_B LS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58
 XMB1N ENA_B LS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives ENA_B loads
 XMB2P ENA ENA_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ drives every block's ENA, L 0.25 for leakage
 XMB2N ENA ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives every block's ENA
-Cw_ls LS VSS 2f $ wire estimate
-Cw_lsb LSB VSS 2f $ wire estimate
 .ends lacoil_bias_shift
 
 * C_T, 2 nF of inversion MOS capacitance
@@ -194,8 +181,6 @@ XMPO2 OUT PC NO VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 p
 * off
 XMVA VA ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-down only
 XMPR PR ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up only, L 0.5 for leakage
-Cw_va VA VSS 5f $ wire estimate
-Cw_pr PR VSS 10f $ wire estimate
 .ends lacoil_bias_swing
 * Gate line filter resistor, 12 MOhm of res_high_po in thirty 400 um segments
 .subckt lacoil_bias_gate_resistor A B VSS

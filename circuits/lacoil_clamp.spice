@@ -28,8 +28,4 @@ XMoff IB_CL ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0
 * of its leakage at ff, 125 C to the power-down current.
 XMrt TANK ENA_B TREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4 $ TANK within 10 uV of VSS at ss_cold, Q 40, where one finger lets it reach -0.1 V
 XMrs SRC ENA_B TREF VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one clamp finger, SRC within 10 uV of VSS at ss_cold, Q 40
-
-* Wire estimates
-Cw_gate IB_CL VSS 20f $ wire estimate
-Cw_von VON VSS 5f $ wire estimate
 .ends lacoil_clamp

@@ -5,8 +5,14 @@
 XMsw s SW VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as in the core cell
 XMcs m VB_CS s VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=37.16 ps=46.45 $ as in the core cell
 XMcas OUT VB_CAS m VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.58 ps=27.87 $ as in the core cell
-Cw_m m VSS 5f $ wire estimate
 .ends lacoil_dac_unit
+
+* Dummy unit cell, the unit's devices with every terminal on VSS
+.subckt lacoil_dac_dummy VSS
+XMsw VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMcs VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=37.16 ps=46.45
+XMcas VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.58 ps=27.87
+.ends lacoil_dac_dummy
 
 * Bias-line bypass, 16.8 pF of thin-oxide gate
 .subckt lacoil_dac_bypass LINE VSS
@@ -44,6 +50,24 @@ XR5 IB_DAC IB_DAC VB_CAS SEL8 VSS lacoil_dac_unit
 XR6 IB_DAC IB_DAC VB_CAS SEL8 VSS lacoil_dac_unit
 XR7 IB_DAC IB_DAC VB_CAS SEL8 VSS lacoil_dac_unit
 
+* Ring of dummy unit cells around the replicas
+XD0 VSS lacoil_dac_dummy
+XD1 VSS lacoil_dac_dummy
+XD2 VSS lacoil_dac_dummy
+XD3 VSS lacoil_dac_dummy
+XD4 VSS lacoil_dac_dummy
+XD5 VSS lacoil_dac_dummy
+XD6 VSS lacoil_dac_dummy
+XD7 VSS lacoil_dac_dummy
+XD8 VSS lacoil_dac_dummy
+XD9 VSS lacoil_dac_dummy
+XD10 VSS lacoil_dac_dummy
+XD11 VSS lacoil_dac_dummy
+XD12 VSS lacoil_dac_dummy
+XD13 VSS lacoil_dac_dummy
+XD14 VSS lacoil_dac_dummy
+XD15 VSS lacoil_dac_dummy
+
 * Current-source line filter
 XRcs IB_DAC VB_CS VSS sky130_fd_pr__res_high_po w=0.35 l=10.5 $ about 10 kOhm; with the 84 pF bypass a 190 kHz corner keeps the replica noise off the cells and settles in 0.9 us
 XBcs1 VB_CS VSS lacoil_dac_bypass
@@ -71,8 +95,4 @@ XMoff_cs VB_CS ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 XMoff_cas VB_CAS ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges the 84 pF line
 XMoff_pm cbd ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS mirror gate to VDDA
 XMoff_cb cbo ENA_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode diode to VSS
-
-* Wire estimates
-Cw_ib IB_DAC VSS 0.1p
-Cw_cbo cbo VSS 0.05p
 .ends lacoil_dac

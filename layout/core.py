@@ -1,11 +1,9 @@
 """Core cell layout"""
 
-import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-from draw import (BAR, CONTACTED, RAIL_GAP, Canvas, drains, rail, ring_contact, sources, span, tap_ring,
-                  transistor, via2, via3, via12)
+from draw import (CONTACTED, RAIL_GAP, Canvas, drains, rail, ring_contact, sources, span, tap_ring,
+                  transistor, via2, via3, via12, write_cell)
 
 CELL = "lacoil_core"
 
@@ -74,7 +72,7 @@ UNIT_BUSES = [("VB_CAS", 1.0), ("VB_CS", 1.0), ("M0", 1.0), ("M1", 1.0), ("M2", 
 
 # Tail unit cell
 
-def unit_tap(canvas, x, y):
+def unit_tap(canvas, x, y, tracks=TRACKS):
     """P+ tap stripe across a unit cell's device zone, with met2 over it out to the VSS track."""
     x1, x2 = x + DEVICE_X, x + DEVICE_X + span(8, 2.0)
     y1, y2 = y + TAP_Y[0], y + TAP_Y[1]
@@ -85,19 +83,22 @@ def unit_tap(canvas, x, y):
     canvas.cuts("mcon", x1 + 0.12, y1 + 0.1, x2 - 0.12, y2 - 0.1)
     canvas.box("met1", x1, y1 + 0.05, x2, y2 - 0.05)
     canvas.cuts("via1", x1 + 0.1, y1 + 0.15, x2 - 0.1, y2 - 0.15)
-    left, right = TRACKS["VSS"]
+    left, right = tracks["VSS"]
     canvas.box("met2", x + left, y1, x2, y2)
     via2(canvas, x + left, y1, x + right, y2)
 
 
-def unit_cell(canvas, x, y, kind):
-    """One tail unit cell at (x, y), wired to the tracks of its kind; returns the tracks it uses."""
-    active = kind in SWITCH
-    gate_nets = [SWITCH[kind], "VB_CS", "VB_CAS"] if active else ["VSS"] * 3
-    output = "SRC" if active else "VSS"
+def unit_cell(canvas, x, y, kind, tracks=TRACKS, switch=SWITCH, source_gate="VB_CS", output="SRC"):
+    """One tail unit cell at (x, y), wired to the tracks of its kind; returns the tracks it uses.
+
+    The DAC draws its exponent replicas with this function too, with its own tracks and nets.
+    """
+    active = kind in switch
+    gate_nets = [switch[kind], source_gate, "VB_CAS"] if active else ["VSS"] * 3
+    output = output if active else "VSS"
 
     # Tie the substrate along the bottom
-    unit_tap(canvas, x, y)
+    unit_tap(canvas, x, y, tracks)
 
     # Draw the switch, the current source and the cascode
     switch = transistor(canvas, x + DEVICE_X, y + SWITCH_Y, 2, UNIT_FINGER_WIDTH, 0.15)
@@ -127,13 +128,13 @@ def unit_cell(canvas, x, y, kind):
     leaving = [("VSS", SWITCH_Y + 0.2, SWITCH_Y + middle - 0.1),
                (output, CASCODE_Y + upper + 0.1, CASCODE_Y + UNIT_FINGER_WIDTH - 0.3)]
     for net, y1, y2 in leaving:
-        left, right = TRACKS[net]
+        left, right = tracks[net]
         canvas.box("met2", x + left, y + y1, x + DEVICE_X + 0.3, y + y2)
         via2(canvas, x + left, y + y1, x + right, y + y2)
 
     # Take each gate bar to its track
     for device, net in zip((switch, source, cascode), gate_nets):
-        left, right = TRACKS[net]
+        left, right = tracks[net]
         _, y1, _, y2 = device.bars["bottom"]
         canvas.box("met1", x + left, y1, device.x1 + CONTACTED, y2)
         via12(canvas, x + left, y1, x + right, y2)
@@ -348,14 +349,5 @@ def draw():
     return canvas
 
 
-def main():
-    target = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/lacoil_core.gds")
-    print(f"drawing {CELL}", flush=True)
-    canvas = draw()
-    canvas.write(target)
-    box = canvas.cell.bbox()
-    print(f"wrote {target}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um", flush=True)
-
-
 if __name__ == "__main__":
-    main()
+    write_cell(CELL, draw)

@@ -1,14 +1,16 @@
 """Shared drawing functions"""
 
 import math
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import klayout.db as db
 
 LAYERS = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "lvtn": (125, 44), "hvtp": (78, 44), "rpm": (86, 20), "urpm": (79, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "lvtn": (125, 44), "hvtp": (78, 44), "hvi": (75, 20), "hvntm": (125, 20), "rpm": (86, 20), "urpm": (79, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "capm": (89, 44), "boundary": (235, 4),
 }
@@ -200,3 +202,86 @@ def ring_contact(canvas, x1, y1, x2, y2):
     canvas.cuts("mcon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
     canvas.box("met1", x1 + 0.02, y1, x2 - 0.02, y2)
     canvas.cuts("via1", x1 + 0.1, y1 + 0.15, x2 - 0.1, y2 - 0.15)
+
+
+def single_transistor(canvas, x, y, width, length, polarity="n", low_vt=False):
+    """One finger too short for a gate bar of its own, with a poly pad under its diffusion instead."""
+    device = transistor(canvas, x, y, 1, width, length, bars=(), low_vt=low_vt, polarity=polarity)
+    centre = x + CONTACTED + length / 2
+    pad = (centre - 0.25, y - BAR_GAP - BAR, centre + 0.25, y - BAR_GAP)
+    canvas.box("poly", x + CONTACTED, pad[3] - 0.05, x + CONTACTED + length, y)
+    gate_bar(canvas, pad[0], pad[2], pad[1])
+    device.bars["bottom"] = pad
+    return device
+
+
+def thick_oxide(canvas, device, margin=0.5):
+    """HVI around a 5 V device and its bars, HVNTM around its n+ diffusion."""
+    low = min([device.y1] + [bar[1] for bar in device.bars.values()])
+    high = max([device.y2] + [bar[3] for bar in device.bars.values()])
+    canvas.box("hvi", device.x1 - margin, low - margin, device.x2 + margin, high + margin)
+    canvas.box("hvntm", device.x1 - 0.185, device.y1 - 0.185, device.x2 + 0.185, device.y2 + 0.185)
+
+
+def tap_stripe(canvas, x1, y1, x2, y2, kind="p"):
+    """Tap with licon, li, mcon and met1 over it; p+ on the substrate, n+ in an n-well."""
+    canvas.box("tap", x1, y1, x2, y2)
+    canvas.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    canvas.cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
+    canvas.box("li", x1, y1 + 0.04, x2, y2 - 0.04)
+    canvas.cuts("mcon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
+    canvas.box("met1", x1, y1 + 0.05, x2, y2 - 0.05)
+
+
+def poly_resistor(canvas, x, y, length, width=0.35):
+    """A horizontal res_high_po segment from x; returns the li of its two heads.
+
+    Magic extracts the length of the 66/13 marker, so the marker is drawn at the segment's length. Each head
+    holds the kit's 0.19 x 2.0 um contact and extends the poly 2.08 um past the marker.
+    """
+    head = 2.08
+    x2 = x + head + length + head
+    y2 = y + width
+    canvas.box("poly", x, y, x2, y2)
+    canvas.box("polyres", x + head, y, x2 - head, y2)
+    heads = []
+    for left, right in ((x + 0.08, x + head), (x2 - head, x2 - 0.08)):
+        canvas.box("licon", left, y + (width - 0.19) / 2, right, y + (width + 0.19) / 2)
+        canvas.box("li", left - 0.08, y, right + 0.08, y2)
+        canvas.cuts("mcon", left + 0.05, y + 0.09, right - 0.05, y2 - 0.09)
+        canvas.box("met1", left - 0.03, y - 0.03, right + 0.03, y2 + 0.03)
+        heads.append((left - 0.08, y, right + 0.08, y2))
+    return heads
+
+
+def resistor_implants(canvas, x1, y1, x2, y2):
+    """RPM, PSDM and NPC over the poly of a group of resistor segments."""
+    canvas.box("rpm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+    canvas.box("psdm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+    canvas.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+
+
+def mim(canvas, x, y, side, strip, margins):
+    """A cap_mim_m3_1 with its met3 bottom plate and a centred met4 contact strip; returns the strip.
+
+    Margins are the bottom plate's extents past the top plate (left, bottom, right, top), at least 0.14 um.
+    """
+    x2, y2 = x + side, y + side
+    canvas.box("capm", x, y, x2, y2)
+    plate = (x - margins[0], y - margins[1], x2 + margins[2], y2 + margins[3])
+    canvas.box("met3", *plate)
+    middle = (x + x2) / 2
+    contact = (middle - strip / 2, y + 0.2, middle + strip / 2, y2 - 0.2)
+    canvas.box("met4", *contact)
+    canvas.cuts("via3", contact[0] + 0.1, contact[1] + 0.1, contact[2] - 0.1, contact[3] - 0.1, pitch=0.8)
+    return contact
+
+
+def write_cell(cell, draw):
+    """Draw a cell and write it to the GDS file named on the command line."""
+    target = Path(sys.argv[1] if len(sys.argv) > 1 else f"build/layout/{cell}.gds")
+    print(f"drawing {cell}", flush=True)
+    canvas = draw()
+    canvas.write(target)
+    box = canvas.cell.bbox()
+    print(f"wrote {target}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um", flush=True)

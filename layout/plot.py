@@ -1,4 +1,4 @@
-"""Core cell picture"""
+"""Cell picture"""
 
 import os
 import struct
@@ -9,9 +9,9 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH, HEIGHT = 560, 940
+WIDTH = 560
 HIDDEN = {(235, 4)}
-NOTE = "Drawn from build/layout/lacoil_core.gds by layout/plot.py (make layout-plot); do not edit."
+NOTE = "Drawn from {source} by layout/plot.py (make layout-plot); do not edit."
 
 
 def tag(path, text):
@@ -44,12 +44,13 @@ def main():
             view.set_layer_properties(layers, properties)
         layers.next()
 
-    # Write the picture and say where it came from
-    view.zoom_fit()
-    view.save_image(str(target), WIDTH, HEIGHT)
-    tag(target, NOTE)
+    # Write the picture at the cell's aspect and say where it came from
     box = view.active_cellview().cell.dbbox()
-    print(f"wrote {target}, {WIDTH} x {HEIGHT} pixels, cell {box.width():.1f} x {box.height():.1f} um", flush=True)
+    height = round(WIDTH * box.height() / box.width())
+    view.zoom_fit()
+    view.save_image(str(target), WIDTH, height)
+    tag(target, NOTE.format(source=source))
+    print(f"wrote {target}, {WIDTH} x {height} pixels, cell {box.width():.1f} x {box.height():.1f} um", flush=True)
 
 
 if __name__ == "__main__":
