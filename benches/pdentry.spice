@@ -87,7 +87,6 @@ Cw_ibcl ib_cl 0 50f
 .control
 set num_threads=1
 save v(tank) v(tref) v(src) v(vdda) v(en)
-save @m.xclamp.xmrt.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xclamp.xmrs.msky130_fd_pr__nfet_01v8[id]
 tran 4n $&t_end 0 4n
 echo "EN falls at $&t_off s, run ends at $&t_end s"
 
@@ -114,14 +113,6 @@ let early_stop = t_off - 5u
 meas tran peak_before max v(tank) from=$&last_cycle to=$&t_off
 meas tran peak_early max v(tank) from=$&early_start to=$&early_stop
 
-* Take the release switches' leakage over the last 2 us before the fall, at full scale
-* Here the troughs reach within 0.1 V of VSS, below every regulated operating point.
-let leak_start = t_off - 2u
-let release_tank = abs(@m.xclamp.xmrt.msky130_fd_pr__nfet_g5v0d10v5[id])
-let release_src = abs(@m.xclamp.xmrs.msky130_fd_pr__nfet_01v8[id])
-meas tran leak_tank max release_tank from=$&leak_start to=$&t_off
-meas tran leak_src max release_src from=$&leak_start to=$&t_off
-
 * Take SRC at the end of the power-down, averaged over its last 0.5 us
 let end_window = t_end - 0.5u
 meas tran src_end avg v(src) from=$&end_window to=$&t_end
@@ -140,9 +131,5 @@ echo "tank_peak_before_v = $&peak_before"
 echo "tank_peak_early_v = $&peak_early"
 echo "discharge_us = $&empty_us"
 echo "code = $&code_set"
-let leak_tank_na = 1e9*leak_tank
-let leak_src_na = 1e9*leak_src
-echo "release_tank_leak_na = $&leak_tank_na"
-echo "release_src_leak_na = $&leak_src_na"
 .endc
 .end

@@ -3,7 +3,7 @@
 import math
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -40,7 +40,7 @@ OUTSIDE_SOURCES = {
                                               "xmst", "xmser", "xmpin", "xmn1", "xmn2", "xmtw", "xmts", "xmvbn",
                                               "xmk1", "xmk2", "xmkd", "xmks", "xmvbc", "xmcl1", "xmcl2",
                                               "xrf", "xrfc", "xcf", "xbypass")],
-    "tref": [f"*.xbias.xcore.{name}.*" for name in ("xmr1", "xmr2", "xmrc", "xrm", "xmrk", "xmri", "xmrs", "xmtr",
+    "tref": [f"*.xbias.xcore.{name}.*" for name in ("xmr1", "xmrc", "xrm", "xmrk", "xmri", "xmrs", "xmtr",
                                                    "xmot", "xmots", "xmia", "xmib", "xmla", "xmlb", "xmoa", "xmob",
                                                    "xmp", "xmbl", "xmbls", "xmdis", "xct", "xrl", "xcg", "xrtf", "xmtf", "xrbf", "xmbf")],
     "tank_loss": ["rp"],
@@ -62,10 +62,11 @@ class Element:
     name: str
     nets: list
     model: str
+    sizes: dict = field(default_factory=dict)
 
 
-def core_elements(text):
-    """The elements of the lacoil_core subcircuit, schematic or extracted, each from its first line."""
+def core_elements(text, cell="lacoil_core"):
+    """The elements of one subcircuit, schematic or extracted, each from its first line."""
     elements, inside = [], False
     for index, line in enumerate(text.splitlines()):
         words = line.split("$")[0].split()
@@ -73,17 +74,24 @@ def core_elements(text):
             continue
         head = words[0].lower()
         if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "lacoil_core"
+            inside = len(words) > 1 and words[1].lower() == cell
         elif head == ".ends":
             if inside:
                 return elements
         elif inside and head.startswith("+"):
             if not elements:
-                raise RuntimeError(f"line {index + 1} continues no element of lacoil_core")
+                raise RuntimeError(f"line {index + 1} continues no element of {cell}")
             elements[-1].nets += [word for word in [head[1:], *words[1:]] if word and "=" not in word]
+            elements[-1].sizes.update(size(word) for word in words if "=" in word)
         elif inside:
-            elements.append(Element(index, words[0], [word for word in words[1:] if "=" not in word], ""))
-    raise RuntimeError("the netlist holds no complete lacoil_core subcircuit")
+            elements.append(Element(index, words[0], [word for word in words[1:] if "=" not in word], "",
+                                    dict(size(word) for word in words if "=" in word)))
+    raise RuntimeError(f"the netlist holds no complete {cell} subcircuit")
+
+
+def size(word):
+    name, _, value = word.partition("=")
+    return name.lower(), value
 
 
 def core_sources(text):
@@ -119,6 +127,73 @@ def core_sources(text):
         else:
             raise RuntimeError(f"{element.name} ({element.model}) of lacoil_core belongs to no noise source")
     return sources, resistors[0]
+
+
+# Nets of the bias block that no noise group crosses: its supplies, its enables and the four lines that
+# carry the mirror's and the twins' bias from the reference to every branch
+BIAS_GLOBAL_NETS = ("vdda", "vss", "vddd", "en", "ena", "ena_b")
+
+
+def gate_net(devices, model, width, length):
+    """The net on the gates of the most devices of one model and size."""
+    counts = {}
+    for device in devices:
+        if device.model == model and device.sizes.get("w") == width and device.sizes.get("l") == length:
+            counts[device.nets[1].lower()] = counts.get(device.nets[1].lower(), 0) + 1
+    if not counts:
+        raise RuntimeError(f"the extracted lacoil_bias holds no {model} w={width} l={length}")
+    return max(counts, key=counts.get)
+
+
+def bias_sources(text):
+    """The extracted bias block's devices split into the bias line and the TREF loop.
+
+    The extraction is flat and renumbered, so the TREF loop is found by its connections: every device
+    reached from TREF through any terminal, without crossing the supplies, the enables or the bias lines
+    PG, PC, VBN and VBC. The bias lines are told apart by the devices on their gates: the mirror units
+    (4/4 um) on PG, their cascodes (16/2 um) on PC, the NMOS twins (1/2 um) on VBN and the cascode bias
+    diode (1/4 um) on VBC.
+    """
+    devices = [element for element in core_elements(text, "lacoil_bias") if element.name[0].lower() == "x"]
+    for device in devices:
+        device.model = device.nets.pop().lower()
+    stops = set(BIAS_GLOBAL_NETS) | {
+        gate_net(devices, "sky130_fd_pr__pfet_01v8_lvt", "4", "4"),
+        gate_net(devices, "sky130_fd_pr__pfet_01v8_lvt", "16", "2"),
+        gate_net(devices, "sky130_fd_pr__nfet_01v8", "1", "2"),
+        gate_net(devices, "sky130_fd_pr__nfet_01v8", "1", "4"),
+    }
+
+    # Spread from TREF over the devices' terminals
+    reached, loop, frontier = {"tref"}, set(), ["tref"]
+    while frontier:
+        net = frontier.pop()
+        for device in devices:
+            nets = [name.lower() for name in device.nets]
+            if device.name in loop or net not in nets:
+                continue
+            loop.add(device.name)
+            for other in nets:
+                if other not in reached and other not in stops:
+                    reached.add(other)
+                    frontier.append(other)
+    names = {"tref": [], "bias_line": []}
+    for device in devices:
+        names["tref" if device.name in loop else "bias_line"].append(f"*.xbias.{device.name.lower()}.*")
+    return names
+
+
+def outside_sources(text):
+    """The noise groups outside the core, the bias block's split by name or, when extracted, by connection."""
+    groups = {name: list(patterns) for name, patterns in OUTSIDE_SOURCES.items()}
+    if any(element.name.lower() == "xcore" for element in core_elements(text, "lacoil_bias")):
+        return groups
+    named = [pattern for pattern in groups["bias_line"] + groups["tref"] if pattern.startswith("*.xbias.")]
+    for name in ("bias_line", "tref"):
+        groups[name] = [pattern for pattern in groups[name] if pattern not in named]
+    for name, patterns in bias_sources(text).items():
+        groups[name] += patterns
+    return groups
 
 
 def open_gate(text, resistor):
@@ -199,7 +274,7 @@ class Core:
             f".control\nnoise v(tank,tref) iin lin 1 {frequency} {frequency} 1\n"
             "setplot noise1\nprint all\n.endc\n.end\n")
         table = noise_table.parse(spice.run(deck, self.folder, "noise"))
-        return noise_table.group(table, {**core, **OUTSIDE_SOURCES})
+        return noise_table.group(table, {**core, **outside_sources(text)})
 
 
 def tail_margin(core, code):

@@ -47,7 +47,12 @@ Ce1 e1 0 20f
 Xbias iref en ib_dac ib_det ib_sq ib_cl tref ena ena_b vdda vddd 0 lacoil_bias
 Xdac ib_dac e0 e1 ena vb_cs vb_cas vdda 0 lacoil_dac
 Xcore tank src tref vb_cs vb_cas m0 m1 m2 m3 vdda 0 lacoil_core
-Xclamp tank src tref ib_cl ena ena_b vdda 0 lacoil_clamp
+Xclamp tank src tref_clamp ib_cl ena ena_b vdda 0 lacoil_clamp
+
+* Measure the clamp's current at its TREF pin, because the extracted clamp's devices are renumbered
+* In START the release switches are off, so the pin carries the clamp device's drain current and the
+* charge of its wiring.
+Vclamp tref tref_clamp 0
 
 * Loads on the detector's and squarer's bias lines
 XMload_det ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -61,7 +66,7 @@ Cw_ibcl ib_cl 0 50f
 
 .control
 set num_threads=1
-save v(tank) v(tref) v(src) v(vdda) v(xclamp.von) @m.xclamp.xmcn.msky130_fd_pr__nfet_01v8[id]
+save v(tank) v(tref) v(src) v(vdda) i(vclamp)
 echo "enable at 2 us, code 63, running to 32 us"
 tran 4n 32u 0 4n
 
@@ -74,7 +79,7 @@ meas tran t_rest when v(tref)=0.05 rise=1
 let gate_drain = abs(v(vdda) - v(tank))
 let gate_source = abs(v(tank) - v(src))
 let forward = v(src) - v(vdda)
-let clamp = @m.xclamp.xmcn.msky130_fd_pr__nfet_01v8[id]
+let clamp = i(vclamp)
 meas tran drain_max max gate_drain from=t_rest to=32u
 meas tran source_max max gate_source from=t_rest to=32u
 meas tran forward_max max forward from=2u to=32u
@@ -82,7 +87,6 @@ meas tran tank_low min v(tank) from=2u to=32u
 meas tran tank_high max v(tank) from=2u to=32u
 meas tran clamp_max max clamp from=2u to=32u
 meas tran tref_mean avg v(tref) from=28u to=32u
-meas tran onset_mean avg v(xclamp.von) from=28u to=32u
 
 * Take the trough once TREF is within 10 % of its final level, where the full-scale swing builds up
 let tref_near = 0.9*tref_mean
@@ -99,7 +103,6 @@ echo "tank_min_v = $&tank_low"
 echo "tank_max_v = $&tank_high"
 echo "start_trough_v = $&trough"
 echo "tref_v = $&tref_mean"
-echo "clamp_onset_v = $&onset_mean"
 echo "clamp_peak_ma = $&clamp_peak_ma"
 echo "rest_us = $&rest_us"
 .endc

@@ -6,7 +6,6 @@
 set wr_singlescale
 set wr_vecnames
 save v(tank) v(tref) v(vth) v(en) v(vdda) v(vddd) v(fout) v(ready) v(noosc) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdda) v(xlacoil.xanalog.src) v(xlacoil.sq)
-save @m.xlacoil.xanalog.xclamp.xmcn.msky130_fd_pr__nfet_01v8[id]
 
 * Run to READY, then on for the final window
 stop when v(ready) > 0.8
@@ -22,6 +21,5 @@ end
 * Write the records for the post script
 * Nothing inside the core is probed, because the extracted core's devices are renumbered and its inner nets
 * lose the schematic's names.
-let clamp_id = @m.xlacoil.xanalog.xclamp.xmcn.msky130_fd_pr__nfet_01v8[id]
-wrdata wake.dat v(tank) v(tref) v(vth) v(en) v(vdda) v(vddd) v(fout) v(ready) v(noosc) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdda) v(xlacoil.xanalog.src) clamp_id v(xlacoil.sq)
+wrdata wake.dat v(tank) v(tref) v(vth) v(en) v(vdda) v(vddd) v(fout) v(ready) v(noosc) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdda) v(xlacoil.xanalog.src) v(xlacoil.sq)
 .endc

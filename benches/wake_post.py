@@ -58,7 +58,6 @@ def main():
     gate_drain = abs(tank - vdda)[powered].max()
     gate_source = abs(tank - src)[powered].max()
     rest = float(abs(tank - vdda)[after & ~powered].max())
-    clamp = 1e6 * float(columns["clamp_id"][late].max())
     # The deep n-well sits on VDDA, so the p-well (SRC) forward-biases it only above VDDA
     forward = float((src - vdda)[after].max())
     # Take VTH's own final value as its target, since TREF carries the tank's ripple and VTH does not
@@ -82,7 +81,6 @@ def main():
         "gate_stress_v": float(max(gate_drain, gate_source)),
         "pwell_forward_v": forward,
         "rest_stress_v": rest,
-        "clamp_ua": clamp,
         "vth_settle_us": vth_settle,
     }
     for name, value in figures.items():
