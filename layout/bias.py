@@ -2,8 +2,8 @@
 
 from dataclasses import dataclass
 
-from draw import (BAR, BAR_GAP, CONTACTED, Canvas, gate_bar, ring_contact, span, tap_ring, transistor, via2, via3,
-                  write_cell)
+from draw import (BAR, BAR_GAP, CONTACTED, Canvas, gate_bar, isolation_rings, ring_contact, span, transistor, via2,
+                  via3, write_cell)
 
 CELL = "lacoil_bias"
 PORTS = ["IREF", "EN", "IB_DAC", "IB_DET", "IB_SQ", "IB_CL", "TREF", "ENA", "ENA_B", "VDDA", "VDDD", "VSS"]
@@ -304,16 +304,7 @@ def isolated_item(canvas, x, y, isolated):
     fet_x, fet_y = inner_x + margin, inner_y + margin + BAR_GAP + BAR
     terminals, right, top = mos_item(canvas, fet_x, fet_y, device, tapped=False)
     inner = (inner_x, inner_y, right + margin, top + margin)
-    tap_ring(canvas, *inner, "p")
-    well = (inner[0] - 1.6, inner[1] - 1.6, inner[2] + 1.6, inner[3] + 1.6)
-    ring = 2.0
-    canvas.box("nwell", well[0] - ring, well[1] - ring, well[2] + ring, well[1])
-    canvas.box("nwell", well[0] - ring, well[3], well[2] + ring, well[3] + ring)
-    canvas.box("nwell", well[0] - ring, well[1], well[0], well[3])
-    canvas.box("nwell", well[2], well[1], well[2] + ring, well[3])
-    canvas.box("dnwell", well[0] - ring + 0.5, well[1] - ring + 0.5, well[2] + ring - 0.5, well[3] + ring - 0.5)
-    outer = (well[0] - 1.3, well[1] - 1.3, well[2] + 1.3, well[3] + 1.3)
-    tap_ring(canvas, *outer, "n")
+    well, ring, outer = isolation_rings(canvas, inner)
 
     # Contact both rings on their left sides, clear of the device's stubs
     for (x1, y1, x2, _), net in ((inner, device.body), (outer, "VDDA")):

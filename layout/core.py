@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from draw import (CONTACTED, RAIL_GAP, Canvas, drains, rail, ring_contact, sources, span, tap_ring,
+from draw import (CONTACTED, RAIL_GAP, Canvas, drains, isolation_rings, rail, ring_contact, sources, span,
                   transistor, via2, via3, via12, write_cell)
 
 CELL = "lacoil_core"
@@ -208,15 +208,7 @@ def core_block(canvas, x, y):
     inner = (x - 2.6, y - 2.4, right + 1.6, y + CORE_FINGER_WIDTH + 2.4)
 
     # Ring the p-well with SRC taps, then the n-well ring on VDDA over the deep n-well's edge
-    tap_ring(canvas, *inner, "p")
-    well = (inner[0] - 1.6, inner[1] - 1.6, inner[2] + 1.6, inner[3] + 1.6)
-    ring = 2.0
-    canvas.box("nwell", well[0] - ring, well[1] - ring, well[2] + ring, well[1])
-    canvas.box("nwell", well[0] - ring, well[3], well[2] + ring, well[3] + ring)
-    canvas.box("nwell", well[0] - ring, well[1], well[0], well[3])
-    canvas.box("nwell", well[2], well[1], well[2] + ring, well[3])
-    canvas.box("dnwell", well[0] - ring + 0.5, well[1] - ring + 0.5, well[2] + ring - 0.5, well[3] + ring - 0.5)
-    tap_ring(canvas, well[0] - 1.3, well[1] - 1.3, well[2] + 1.3, well[3] + 1.3, "n")
+    well, ring, _ = isolation_rings(canvas, inner)
 
     # Join the groups' sources, and the drains of those on VDDA, out to the right across both rings
     if any(group.drain != "VDDA" for group, _ in devices):

@@ -197,6 +197,24 @@ def tap_ring(canvas, x1, y1, x2, y2, kind):
         canvas.cuts("licon", sx1 + 0.2, sy1 + 0.9, sx2 - 0.2, sy2 - 0.9)
 
 
+def isolation_rings(canvas, inner):
+    """P-well tap ring on inner, then the n-well ring on VDDA over a deep n-well's edge and its n+ tap ring.
+
+    Returns the n-well ring's inner edge, its width and the outer tap ring.
+    """
+    tap_ring(canvas, *inner, "p")
+    well = (inner[0] - 1.6, inner[1] - 1.6, inner[2] + 1.6, inner[3] + 1.6)
+    ring = 2.0
+    canvas.box("nwell", well[0] - ring, well[1] - ring, well[2] + ring, well[1])
+    canvas.box("nwell", well[0] - ring, well[3], well[2] + ring, well[3] + ring)
+    canvas.box("nwell", well[0] - ring, well[1], well[0], well[3])
+    canvas.box("nwell", well[2], well[1], well[2] + ring, well[3])
+    canvas.box("dnwell", well[0] - ring + 0.5, well[1] - ring + 0.5, well[2] + ring - 0.5, well[3] + ring - 0.5)
+    outer = (well[0] - 1.3, well[1] - 1.3, well[2] + 1.3, well[3] + 1.3)
+    tap_ring(canvas, *outer, "n")
+    return well, ring, outer
+
+
 def ring_contact(canvas, x1, y1, x2, y2):
     """Li of a ring up to a met2 rail that crosses it."""
     canvas.cuts("mcon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
