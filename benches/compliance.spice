@@ -17,11 +17,10 @@ Vm3 m3 0 {vddd}
 Ve0 e0 0 {vddd}
 Ve1 e1 0 {vddd}
 
-* Step gmin in two fixed stages where a point fails
-* Newton from the previous point fails at every point of this sweep, and the default dynamic stepping takes
-* three to five times as long for the same compliance. The DAC bench keeps the default, since under mismatch this
-* ladder can fail and leave the point to ngspice's transient fallback, which gave wrong tail currents there.
-.options gminsteps=2
+* Keep ngspice's dynamic gmin stepping where Newton fails at a point
+* A fixed two-stage ladder (gminsteps=2) was faster on the schematic blocks, but with the drawn DAC and bias
+* block extracted it failed at every point at ss_cold, and the transient fallback gave tail currents off by up
+* to a factor of nine.
 
 .control
 * Find SRC where the tail falls 1 % below its value at 0.45 V, first in 25 mV steps, then in 2 mV steps

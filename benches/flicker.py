@@ -27,7 +27,10 @@ GUESS_CODE = 31
 # The integration's phase error grows as the square of the step (about 150 ppm at 2 ns), but only its
 # change between runs, far below the 7 ppm that each step of an input makes, enters a sensitivity.
 # A run whose steps fall below the maximum in the window is refused.
+# Loosen the truncation error's tolerance, because it otherwise cut the step at every edge of the squarer's
+# output at ss_cold, differently in each run. With trtol 20 the maximum step binds at every point.
 STEP_S = 2e-9
+TRUNCATION_TOLERANCE = 20
 KICK_A = 2e-3
 WINDOW_START_S = 13.5e-6
 STOP_S = 26e-6
@@ -62,6 +65,7 @@ def oscillate(folder, name, blocks, tank, extra_tail=0.0):
     deck = blocks + tank + (
         f"Iextra src 0 dc {extra_tail:.9g}\n"
         f"Ikick tref tank pulse(0 {KICK_A} 0.5u 1n 1n 100n 1)\n"
+        f".options trtol={TRUNCATION_TOLERANCE}\n"
         ".control\nset wr_singlescale\nset wr_vecnames\nsave v(tank) v(tref) v(src)\n"
         f"tran {STEP_S} {STOP_S} 0 {STEP_S}\nwrdata {name}.dat v(tank) v(tref) v(src)\n.endc\n.end\n")
     spice.run(deck, folder, name)
