@@ -147,8 +147,9 @@ Review of revision 2
      - Built. The clamp is referenced to VSS (onset 0.28 to 0.32 V over the corners) and the deep n-well is on
        VDDA. The wake-up's stress window opens once TREF leaves VSS, since the power-down rest puts VDDA itself
        across the core (printed as rest_stress_v).
-     - start_gate_stress and start_pwell_forward on wake at Q 10 and 40; the start bench; the wake bench
-       prints clamp_ua at the regulated state.
+     - start_gate_stress and start_pwell_forward on wake at Q 10 and 40; the start bench; clamp_onset on the
+       drawn clamp alone, whose bench prints the clamp's current at the lowest regulated trough
+       (regulated_trough_ua).
    * - T3
      - A PMOS upper clamp with its n-well on TANK forward-biases on every negative half cycle.
      - degrades
@@ -299,7 +300,9 @@ Review of revision 3
        the wake-ups; the DAC's planted fault is judged on a nominal row at three corners instead of 30 mismatch
        runs.
      - the README's CI record. Not met: run M took 25.8 minutes on 8 cores and 187 CPU minutes, of which the
-       eight whole-circuit wake-ups took about 120 (ci-time in signoff/pending).
+       eight whole-circuit wake-ups took about 120, and run P, with the DAC, bias block and clamp drawn and
+       extracted, 35.3 minutes and 248 CPU minutes, of which the wake-ups took about 166 (ci-time in
+       signoff/pending).
    * - U6
      - The TANK release switch only clamps the trough until TREF falls, since its overdrive is negative with
        its gate at VDDA and its source near TREF.

@@ -65,88 +65,94 @@ themselves (push, search) drive the analog level directly.
 
 During START the tank swings beyond its regulated range. Its crest reaches 2.63 V at most (start bench,
 ss_cold, Q 40, run H), and the trough clamp keeps the core's gate oxide within 2.0 V (start_gate_stress,
-1.949 V at most in run L). Before TREF rises, TANK rests at VSS, so the supply itself stands across the core's
+1.948 V at most in run P). Before TREF rises, TANK rests at VSS, so the supply itself stands across the core's
 gate and drain, as in power-down.
 
 ## Results
 
-Every figure below comes from run L, the CI run of commit d8bc835 (`.ci/run`, `signoff run` on the three
+Every figure below comes from run P, the CI run of commit 6208777 (`.ci/run`, `signoff run` on the six
 configurations) in a fresh clone with an empty HOME, unless a line names another run. In every bench that
-holds the core, the core is the extracted layout (Magic, capacitance only) and the other blocks are
-schematics, so signoff prints these rows as "met on the schematic". Ranges give the lowest and highest value
-over the corners, Q values, temperatures or samples that the row asks for.
+holds them, the core, DAC, bias block and clamp are their extracted layouts (Magic, capacitance only) and the
+detector, comparator, squarer and the kit's flop and buffer are schematics, so signoff prints these rows as
+"met on the schematic". "drawn cells" in the Source column means the four extracted cells. Ranges give the
+lowest and highest value over the corners, Q values, temperatures or samples that the row asks for.
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| wakeup | 119.5 us (116.5 to 119.5) | at most 150 us | ff_hot, Q 10 | extracted core | L |
-| amplitude | 0.441 V (0.441 to 0.465) | 0.40 to 0.60 V | ff_hot, Q 40 | extracted core | L |
-| amplitude_mismatch | 0.445 V (0.445 to 0.468), 5 samples | 0.40 to 0.60 V | tt, Q 20 | extracted core | L |
-| phase_noise (estimate) | -132.1 dBc/Hz (-134.7 to -132.1) | at most -125 dBc/Hz | ff_hot | extracted core | L |
-| phase_noise_stretch (estimate) | -132.1 dBc/Hz | at most -130 dBc/Hz | ff_hot | extracted core | L |
-| pushing | 18.7 ppm (0.8 to 18.7) | at most 500 ppm | ff_hot, 125 C | extracted core | L |
-| pushing_stretch | 18.7 ppm | at most 100 ppm | ff_hot, 125 C | extracted core | L |
-| powerdown_current | 0.513 uA | at most 5 uA | ff_hot | extracted core | L |
-| active_current | 0.438 mA | at most 1.0 mA | tt, Q 20 | extracted core | L |
-| model_fit | 1.65 % (1.04 to 1.65) | at most 10 % | ff_hot, Q 20 | model and extracted core | L |
-| function_typical | 1.000 | 0.999 to 1.001 | tt, Q 20 | extracted core | L |
-| function | 1.000 at every corner | 0.999 to 1.001 | | extracted core | L |
-| dac_monotonic | 2.38 % (2.38 to 3.35), 10 samples a corner | at least 0 | ff_hot | extracted core | L |
-| squarer_stability | 56.0 deg (56.0 to 65.2) | at least 45 deg | tt | schematic | L |
-| squarer_startup | 2.86 us (1.94 to 2.86) | at most 10 us | ss_cold | schematic | L |
-| tref_stability | 77.1 deg (77.1 to 84.1) | at least 45 deg | ss_cold | schematic | L |
-| tref_startup | 7.77 us (6.15 to 7.77) | at most 10 us | ff_hot | schematic | L |
-| logic_bench | 0 failed checks of 261 | 0 | | RTL, envelope from the model's fit | L |
-| logic_reset | 0 unknown outputs | 0 | | RTL | L |
-| flow_violations | 0 | 0 | | routed sequencer | L |
-| flow_setup_slack | 794.89 ns | at least 0 ns | slow Liberty | routed sequencer | L |
-| flow_hold_slack | 0.113 ns | at least 0 ns | fast Liberty | routed sequencer | L |
+| wakeup | 119.5 us (116.5 to 119.5) | at most 150 us | ff_hot, Q 10 | drawn cells | P |
+| amplitude | 0.446 V (0.446 to 0.467) | 0.40 to 0.60 V | ss_cold, Q 10 | drawn cells | P |
+| amplitude_mismatch | 0.450 V (0.450 to 0.467), 5 samples | 0.40 to 0.60 V | tt, Q 20 | drawn cells | P |
+| phase_noise (estimate) | -132.0 dBc/Hz (-134.6 to -132.0) | at most -125 dBc/Hz | ff_hot | drawn cells | P |
+| phase_noise_stretch (estimate) | -132.0 dBc/Hz | at most -130 dBc/Hz | ff_hot | drawn cells | P |
+| pushing | 18.2 ppm (0.7 to 18.2) | at most 500 ppm | ff_hot, 125 C | drawn cells | P |
+| pushing_stretch | 18.2 ppm | at most 100 ppm | ff_hot, 125 C | drawn cells | P |
+| powerdown_current | 0.513 uA | at most 5 uA | ff_hot | drawn cells | P |
+| active_current | 0.444 mA | at most 1.0 mA | tt, Q 20 | drawn cells | P |
+| model_fit | 1.75 % (0.98 to 1.75) | at most 10 % | ff_hot, Q 20 | model and drawn cells | P |
+| function_typical | 1.000 | 0.999 to 1.001 | tt, Q 20 | drawn cells | P |
+| function | 1.000 at every corner | 0.999 to 1.001 | | drawn cells | P |
+| dac_monotonic | 2.37 % (2.37 to 3.34), 10 samples a corner | at least 0 | ss_cold | drawn cells | P |
+| squarer_stability | 56.0 deg (56.0 to 65.2) | at least 45 deg | tt | schematic | P |
+| squarer_startup | 2.86 us (1.94 to 2.86) | at most 10 us | ss_cold | schematic | P |
+| tref_stability | 77.1 deg (77.1 to 84.1) | at least 45 deg | ss_cold | schematic | P |
+| tref_startup | 8.28 us (6.51 to 8.28) | at most 10 us | ff_hot | drawn bias block and clamp | P |
+| logic_bench | 0 failed checks | 0 | | RTL, envelope from the model's fit | P |
+| logic_reset | 0 unknown outputs | 0 | | RTL | P |
+| flow_violations | 0 | 0 | | routed sequencer | P |
+| flow_setup_slack | 794.89 ns | at least 0 ns | slow Liberty | routed sequencer | P |
+| flow_hold_slack | 0.113 ns | at least 0 ns | fast Liberty | routed sequencer | P |
 
 Rows of the project's own:
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| rewake_wakeup, rewake_amplitude | 119.5 us, 0.449 V | at most 150 us; 0.40 to 0.60 V | tt, Q 20 | extracted core | L |
-| rewake_gate_stress, rewake_tank_min, rewake_src_min | 1.800 V, -0.5 mV, -0.5 mV | at most 2.0 V; at least -0.1 V | tt, Q 20 | extracted core | L |
-| flicker_phase_noise (estimate) | -139.9 dBc/Hz (-144.2 to -139.9) | at most -125 dBc/Hz | ff_hot | extracted core | L |
-| dac_unit_current | 4.83 uA (4.83 to 5.07) | 4.5 to 5.5 uA | ss_cold | extracted core | L |
-| dac_monotonic_nominal | 2.92 % (2.92 to 3.33) | at least 0 | ff_hot | extracted core | L |
-| det_trip | 0.440 V (0.440 to 0.452) | 0.43 to 0.51 V | ff_hot | schematic | L |
-| tail_compliance | 0.302 V (0.214 to 0.302) | at most 0.35 V | ff_hot | extracted core | L |
-| tail_margin | 71 mV (71 to 476) | at least 50 mV | ss_cold, Q 10 | extracted core | L |
-| regulated_loop_gain | 1.27 to 3.20; missed, out of reach | 1.3 to 2.0 | ss_cold, Q 40 | extracted core | L |
-| start_gate_stress | 1.949 V (1.549 to 1.949) | at most 2.0 V | ff_hot, Q 10 | extracted core | L |
-| start_pwell_forward | -0.241 V (-0.839 to -0.241) | at most 0.3 V | ss_cold, Q 40 | extracted core | L |
-| clamp_gate_stress | 1.949 V (1.549 to 1.949) | at most 2.0 V | ff_hot, Q 10 | extracted core | L |
-| clamp_pwell_forward | -0.237 V (-0.874 to -0.237) | at most 0.3 V | ss_cold, Q 40 | extracted core | L |
-| powerdown_tank_min | -9 uV (-9 uV to 0.2 mV) | at least -0.1 V | tt, Q 40 | extracted core | L |
-| powerdown_src_min | -10 uV (-10 uV to 0.3 mV) | at least -0.1 V | tt, Q 40 | extracted core | L |
-| powerdown_src_end | 0.3 mV (-3 uV to 0.3 mV) | -50 to 50 mV | ff_hot, Q 10 | extracted core | L |
-| powerdown_gate_stress | 1.975 V (1.574 to 1.975) | at most 2.0 V | ff_hot, Q 10 | extracted core | L |
-| powerdown_current_noddd | 0.513 uA | at most 5 uA | ff_hot | extracted core | L |
+| rewake_wakeup, rewake_amplitude | 122.5 us, 0.463 V | at most 150 us; 0.40 to 0.60 V | tt, Q 20 | drawn cells | P |
+| rewake_gate_stress, rewake_tank_min, rewake_src_min | 1.800 V, -0.14 mV, -0.12 mV | at most 2.0 V; at least -0.1 V | tt, Q 20 | drawn cells | P |
+| flicker_phase_noise (estimate) | -140.0 dBc/Hz (-144.3 to -140.0) | at most -125 dBc/Hz | ff_hot | drawn cells | P |
+| dac_unit_current | 4.92 uA (4.92 to 5.01) | 4.5 to 5.5 uA | ss_cold | drawn cells | P |
+| dac_monotonic_nominal | 3.14 % (3.14 to 3.21) | at least 0 | ff_hot | drawn cells | P |
+| det_trip | 0.440 V (0.440 to 0.452) | 0.43 to 0.51 V | ff_hot | schematic | P |
+| tail_compliance | 0.301 V (0.215 to 0.301) | at most 0.35 V | ff_hot | drawn cells | P |
+| tail_margin | 68 mV (68 to 479) | at least 50 mV | ss_cold, Q 10 | drawn cells | P |
+| regulated_loop_gain | 1.27 to 3.18; missed, out of reach | 1.3 to 2.0 | ss_cold, Q 40 | drawn cells | P |
+| start_gate_stress | 1.948 V (1.548 to 1.948) | at most 2.0 V | ff_hot, Q 40 | drawn cells | P |
+| start_pwell_forward | -0.245 V (-0.841 to -0.245) | at most 0.3 V | ss_cold, Q 40 | drawn cells | P |
+| clamp_gate_stress | 1.949 V (1.548 to 1.949) | at most 2.0 V | ff_hot, Q 40 | drawn cells | P |
+| clamp_pwell_forward | -0.244 V (-0.878 to -0.244) | at most 0.3 V | ss_cold, Q 40 | drawn cells | P |
+| powerdown_tank_min | -9 uV (-9 uV to 0.2 mV) | at least -0.1 V | tt, Q 40 | drawn cells | P |
+| powerdown_src_min | -11 uV (-11 uV to 0.3 mV) | at least -0.1 V | tt, Q 40 | drawn cells | P |
+| powerdown_src_end | 0.3 mV (-3 uV to 0.3 mV) | -50 to 50 mV | ff_hot, Q 10 | drawn cells | P |
+| powerdown_gate_stress | 1.975 V (1.575 to 1.975) | at most 2.0 V | ff_hot, Q 40 | drawn cells | P |
+| powerdown_current_noddd | 0.513 uA | at most 5 uA | ff_hot | drawn cells | P |
+| bias_mirror_ratio | +0.71 % (+0.02 to +0.71) | -2 to 2 % | ff_hot | drawn bias block alone | P |
+| dac_exponent_ratio | 2.02 % (0.14 to 2.02), 30 samples a corner | at most 3.1 % | ss_cold | drawn DAC alone | P |
+| clamp_onset | 0.308 V (0.308 to 0.334) | 0.27 to 0.35 V | ff_hot | drawn clamp alone | P |
 
-Run K, the CI run of commit 3b3b1cc, gave the same figures except pushing, which its stepped-supply deck read
-as 27.5 ppm at ss_cold, -40 C (design failure notes, "Pushing read the bias filter's recovery"). Run L's
-figures that the extraction's order had moved between earlier runs (design failure notes, "Extracted netlist
-in Magic's order") were equal in runs K and L: amplitude_mismatch 0.445 V at its least in both. The drift
-between CI runs of the same sources that runs H to J showed came from Magic writing the extracted capacitors
-in another order on each run, and the extraction now writes one order. Run M, the CI run of commit e3aaea7
-with the phase-noise bench's predicting code search, gave every figure of both tables again, to the digits
-shown, and caught the four planted faults.
+Against run M, the CI run of commit e3aaea7 in which only the core was drawn, the figures that moved with the
+extraction of the DAC, bias block and clamp are explained in the design failure notes ("Rows moved by the drawn
+DAC, bias block and clamp"). The largest moves are the regulated code at tt, Q 20, from 29 to 30 in the
+whole-circuit wake-up, which took the re-wake from 119.5 to 122.5 us and its amplitude from 0.449 to 0.463 V,
+and the TREF start-up at ff_hot, from 7.77 to 8.28 us. Run M gave the same figures as run L, the CI run of
+commit d8bc835, to the digits shown, and the drift between CI runs of the same sources that runs H to J showed
+came from Magic writing the extracted capacitors in another order on each run, which the extraction now fixes.
 
-The drawn core's own configuration (signoff/lacoil_core.toml) passed DRC, LVS (527 devices and 11 ports) and
-extraction in run L, and lvs caught its planted fault. Its phase-noise row stays open until the blocks that its
-bench holds are drawn (see "Drawn core"). The re-wake's configuration (signoff/lacoil_rewake.toml) ended
-SIGNOFF PASS. The datasheet (doc/datasheet.md) gives the same figures with their conditions.
+The drawn core's own configuration (signoff/lacoil_core.toml) passed DRC, LVS and extraction of all four drawn
+cells in run P, and lvs caught its planted fault. Its phase-noise row stays open until the blocks that its
+bench holds are drawn (see "Drawn cells"). The configurations of the bias block, DAC and clamp and the
+re-wake's configuration ended SIGNOFF PASS. The datasheet (doc/datasheet.md) gives run L's figures with their
+conditions, from before the DAC, bias block and clamp were drawn.
 
 ### Planted faults
 
 signoff applies each planted fault in tests/faults/ to a copy of the project and expects its row or check to
-fail there. All four were caught in run L.
+fail there. All four were caught in run P. The two DAC faults change the drawing and the schematic alike and
+rebuild the layout, since a fault in the schematic alone leaves the extracted DAC unlike its schematic and no
+row can run.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| dac_exponent_select.patch | the x4 replica pair is selected from E0 instead of E1, which swaps the currents of exponents 1 and 2 | dac_monotonic_nominal (-74.3 %) |
-| dac_replica_width.patch | the exponent replica's current source has six fingers instead of the core cell's eight | dac_unit_current (6.34 to 6.62 uA) |
+| dac_exponent_select.patch | the x4 replica pair is selected from E0 instead of E1, in the drawing and the schematic, which swaps the currents of exponents 1 and 2 | dac_monotonic_nominal (-74.2 %) |
+| dac_replica_width.patch | the exponent replicas' current sources have six fingers instead of the core cell's eight, in the drawing and the schematic | dac_unit_current (6.44 to 6.55 uA) |
 | kick_full_scale.patch | the sequencer kicks at full scale after a failed trial instead of at the lowest code cleared so far | logic_bench (42 failed checks) |
 | unit_switch_line.patch | one unit cell of the group of 8 is wired to the line of the group of 4 in layout/core.py | lvs of lacoil_core |
 
@@ -165,8 +171,9 @@ signoff/pending lists what is not met, and CI prints it.
 - regulated_loop_gain misses after three recorded attempts, which the row names as out of reach
   (doc/attempts/ and the design failure notes, "Regulated loop gain with finger groups" and "Regulated loop
   gain with exponent and M3 groups").
-- The drawn core's phase-noise row is judged on the schematics of the DAC, bias, clamp, detector, comparator
-  and squarer that its bench holds, and it stays open until they are drawn.
+- The drawn core's phase-noise row is judged on the schematics of the detector, comparator and squarer that
+  its bench holds, and it stays open until they are drawn. The DAC, bias block and clamp are drawn and
+  extracted there.
 - CI time (ci-time) is over its aim and budget; see "CI time".
 
 The phase noise is an estimate from .noise with the loop opened at the gate, the core device's drain noise
@@ -282,9 +289,38 @@ Each check prints a line, and tb/run.py prints the failed checks as failures and
 unknown_outputs. The planted logic fault (tests/faults/kick_full_scale.patch) kicks at full scale after a
 failed trial, which ends every Q 40 search at code 10 and every tt, Q 20 search at code 27 (42 failures).
 
-## Drawn core
+## Drawn cells
+
+Four of the seven analog blocks are drawn, each by a short script of its own in layout/ that draws with
+klayout.db and the shared functions of layout/draw.py. layout/extract.py extracts each one in Magic,
+capacitance only, and every bench of signoff/lacoil.toml, lacoil_core.toml and lacoil_rewake.toml simulates
+the extracted netlists of these four. The detector, comparator and squarer are not drawn yet and are simulated
+from their schematics.
+
+| Cell | Size | Area | Wiring capacitance | Own row |
+|---|---|---|---|---|
+| lacoil_core | 522.0 x 890.6 um | 464,890 um2 | 12.7 pF | phase_noise (lacoil_core.toml) |
+| lacoil_bias | 622.0 x 808.9 um | 503,116 um2 | 13.5 pF | bias_mirror_ratio |
+| lacoil_dac | 217.8 x 218.1 um | 47,500 um2 | 1.51 pF | dac_exponent_ratio |
+| lacoil_clamp | 44.6 x 41.3 um | 1,843 um2 | 0.13 pF | clamp_onset |
+
+The areas and wiring capacitances come from the lvs and pex checks of run P. The four cells together cover
+1,017,349 um2.
+
+The bias block, DAC and clamp each have an analog configuration of their own (signoff/lacoil_bias.toml,
+lacoil_dac.toml and lacoil_clamp.toml). Each includes the locked blocks limits, whose corners are the
+specification's, and adds one row from a bench that holds that block alone, with its limit's reason in the
+row's about.
+
+| Row | Limit | Why |
+|---|---|---|
+| bias_mirror_ratio | IB_DAC within 2 % of four times IREF | the DAC unit current may sit 10 % from its 5 uA, and the mirror takes a fifth of that |
+| dac_exponent_ratio | each x2 step of the unit current within 3.1 % of 2, 30 mismatch samples a corner | a step 1/32 below 2 would make the tail current fall across an exponent boundary |
+| clamp_onset | 0.27 to 0.35 V on TANK for 40 uA | the clamp stays off at the lowest regulated trough and holds START's trough above 0.05 V |
 
 ![lacoil_core as drawn](doc/core_layout.png)
+
+### Core
 
 layout/core.py draws lacoil_core with klayout.db into build/layout/lacoil_core.gds. The core device's eight
 fingers sit in one p-well on SRC inside a deep n-well on VDDA, with the gate contacted at both ends and the
@@ -302,16 +338,50 @@ elements in another order on each run and the simulated figures move with the ne
 to 1.1 ppm between two runs of the same GDS before). tests/test_extract.py checks both on shuffled copies of a
 small extraction and on two extractions of the drawn core, which are byte-identical. The simulated core holds
 94 transistors, 345 MIM units and the gate resistor. signoff matches the drawn cell against the schematic
-(527 devices and 11 ports in run L) and simulates the extracted netlist in every bench of the three
-configurations. The cell measures 522 x 891 um (464,890 um2, from run L). Its wiring adds 12.7 pF, the largest
-part 3.4 pF from SRC to TREF, under 1 % of C2.
+(527 devices and 11 ports in run L) and simulates the extracted netlist in every bench. Its wiring adds
+12.7 pF, the largest part 3.4 pF from SRC to TREF, under 1 % of C2.
 
-signoff/lacoil_core.toml holds the drawn core's one row, the phase-noise estimate with the extracted core,
-and the planted layout fault (one cell of the group of 8 wired to M2's line), which lvs catches. signoff
-judges a row on extracted netlists only when every cell that its bench holds has a layout, and the
-phase-noise bench holds the DAC, bias, clamp, detector, comparator and squarer as the macro wires them, none
-of them drawn yet. The row therefore stands in signoff/pending until they are, and the same runs with the
-extracted core are printed as its schematic item (-132.1 dBc/Hz at worst in run L).
+signoff/lacoil_core.toml holds the drawn core's one row, the phase-noise estimate, and the planted layout
+fault (one cell of the group of 8 wired to M2's line), which lvs catches. signoff judges a row on extracted
+netlists only when every cell that its bench holds has a layout. The phase-noise bench sums the noise of the
+detector, comparator and squarer, so it holds those three blocks as the macro wires them, and the row stands in
+signoff/pending until they are drawn. The same runs with the four drawn cells extracted are printed as its
+schematic item.
+
+### DAC
+
+![lacoil_dac as drawn](doc/dac_layout.png)
+
+layout/dac.py draws the DAC's eight exponent replicas with the core's own unit cell function, so that they have
+the unit cell's devices, fingers, pitch and orientation. They sit as a 2 x 4 common-centroid group inside a
+ring of 16 dummy cells: the four SEL8 replicas at the corners, the SEL4 pair on the diagonal and the ENA and
+SEL2 replicas about the centre. The dummies have every terminal on VSS in the layout and in the schematic
+(lacoil_dac_dummy). The decoder, the power-down switches, the cascode-bias replica and both filter resistors
+share one row below, with the ten bypass capacitors in two columns of five under them.
+
+### Bias block
+
+![lacoil_bias as drawn](doc/bias_layout.png)
+
+layout/bias.py draws the bias block flat, with C_T as five rows of 100 x 20 um fingers at the bottom and the
+three MIM capacitors over its top row. Above C_T lie the two gate-line filter chains of thirty 400 um
+segments, the other resistors and MOS filter capacitors, and the rows of devices. The main mirror is one row of
+41 units with a dummy at each end, its diode at the centre, and every branch of more than one unit shares that
+centroid. The TREF replica's mirror and its headroom twins are common-centroid in the same way. Every terminal
+rises to a track in the channel above its row, and each net has one trunk at the right, a fixed rule of the
+script. The tracks are ordered so that PG does not run beside PGD, whose coupling would bypass the gate-line
+filter (design failure notes, "Gate filter bypassed by wiring capacitance").
+
+The extraction is flat and renumbers the devices, so the phase-noise bench finds the TREF loop's devices by
+their connections rather than their names (design failure notes, "Probes of renumbered devices").
+
+### Clamp
+
+![lacoil_clamp as drawn](doc/clamp_layout.png)
+
+layout/clamp.py draws the onset replica beside the clamp device, both from the same 5 um fingers in one row
+with a shared gate bar. The 5 V TANK release switch sits in its own thick-oxide island. The onset resistor of
+four 37.5 um segments lies above the row, and the 3.2 pF gate hold covers the cell.
 
 ## Sequencer flow
 
@@ -363,7 +433,8 @@ OPEN means that everything that failed stands in signoff/pending.
 |---|---|
 | `make sim` | builds the sequencer for d_cosim and runs the wake-up at tt, Q 20; prints wake_us, amp_v, code and iact_ma among the figures |
 | `make seqtb` | runs the sequencer's Icarus testbench in build/seqtb/ and prints failures and unknown_outputs |
-| `make layout` | draws the core cell and extracts it (needs PYTHON_EXE with the klayout module, and Magic) |
+| `make layout` | draws the core, DAC, bias block and clamp and extracts them (needs PYTHON_EXE with the klayout module, and Magic) |
+| `make layout-plot` | renders each drawn cell to doc/CELL_layout.png |
 | `make model` | compiles the Verilog-A model of tank, core and chip capacitance into build/model/lacoil.osdi (doc/model.md) |
 | `make flow` | takes the sequencer through the OpenROAD flow in build/flow; prints violations, setup_slack_ns and hold_slack_ns |
 | `make model-sweeps` | fits the model at tt, ss_cold and ff_hot, sweeps it over Q and code, and writes doc/model_sweeps.md, outside CI |
@@ -376,47 +447,80 @@ CI (`.ci/run`) installs what it uses, builds from source, runs `make test` and p
 
 ### CI time
 
-`make test` runs the three configurations side by side: lacoil.toml (the specification's rows and most of the
-project's), lacoil_core.toml (the drawn core) and lacoil_rewake.toml (the second wake-up, in a configuration of
-its own so that it starts beside the first wake-ups instead of after every locked row's benches).
+`make test` runs the six configurations side by side: lacoil.toml (the specification's rows and most of the
+project's), lacoil_core.toml (the drawn core), lacoil_rewake.toml (the second wake-up, in a configuration of
+its own so that it starts beside the first wake-ups instead of after every locked row's benches) and the
+configurations of the drawn bias block, DAC and clamp.
 
 | Run | Commit | Wall time on 8 cores | CPU minutes | Verdicts |
 |---|---|---|---|---|
 | K | 3b3b1cc | 30.5 min | 210 | OPEN, OPEN, PASS |
 | L | d8bc835 | 32.8 min | 229 | OPEN, OPEN, PASS |
 | M | e3aaea7 | 25.8 min | 187 | OPEN, OPEN, PASS |
+| N | 06a67b0 | 31.1 min | 234 | FAIL, OPEN, PASS, PASS, PASS, PASS |
+| P | 6208777 | 35.3 min | 248 | OPEN, OPEN, PASS, PASS, PASS, PASS |
 
 Each run took `/usr/bin/time` around `.ci/run` in a fresh clone with an empty HOME on an 8-core machine,
-builds, layout, Python tests, the three sign-offs and the four planted faults included. Run M meets the aim of
-30 minutes on 8 cores but not the budget of 150 CPU minutes, and a 2-core machine would need at least 94
-minutes for it. The item stands in signoff/pending as ci-time. The seven wake-ups and the re-wake, which the
-specification's rows and the re-wake's row need as whole-circuit runs, took about 120 of run M's minutes, so
-the budget cannot be met while each of them takes more than about 10 minutes. The settings and structures tried on
-the wake-up deck are in the design failure notes ("Dummy cells slowed every whole-circuit run" and "Simulator
-settings for the wake-up deck") and in "signoff, ngspice and kit notes" (section ngspice).
+builds, layout, Python tests, the sign-offs and the planted faults included. Runs K to M had the core alone
+drawn. Run N was the first with the DAC, bias block and clamp drawn. It failed, because the two DAC faults
+still patched the schematic alone and the flicker and compliance benches stopped at ss_cold (design failure
+notes, "Probes of renumbered devices", "Compliance ladder with the drawn blocks" and "Flicker runs cut their
+step at the squarer's edges"). Run O, of commit cb4b10f, carried the same two bench errors and was stopped
+after 33 minutes. Run P passed.
+
+No run meets the budget of 150 CPU minutes, and run P also misses the aim of 30 minutes on 8 cores. A 2-core
+machine would need at least 124 minutes for run P. The item stands in signoff/pending as ci-time. The seven
+wake-ups and the re-wake, which the specification's rows and the re-wake's row need as whole-circuit runs,
+took about 166 of run P's minutes, against about 120 in run M, because every whole-circuit run now simulates
+the extracted DAC and bias block. The budget cannot be met while each of them takes more than about 10
+minutes. The settings and structures tried on the wake-up deck are in the design failure notes ("Dummy cells
+slowed every whole-circuit run" and "Simulator settings for the wake-up deck") and in "signoff, ngspice and kit
+notes" (section ngspice).
 
 | Deck | Runs in CI | Minutes a run | Minutes in all |
 |---|---|---|---|
-| wake | 7 | 14.1 to 15.7 | 103.7 |
-| rewake | 1 | 16.0 | 16.0 |
-| push, one temperature | 9 | 2.5 to 3.2 | 26.9 |
-| pnoise, one Q | 12 | 0.9 to 2.3 | 19.7 |
-| dac | 33 | 0.1 to 0.4 | 9.1 |
-| flicker | 3 | 2.9 to 3.0 | 8.8 |
-| search, one sample | 5 | 1.0 to 2.2 | 6.8 |
-| model | 3 | 1.3 to 1.4 | 4.0 |
-| pdentry | 6 | 0.3 to 0.7 | 2.9 |
-| pd | 1 | 2.5 | 2.5 |
-| start | 6 | 0.3 | 1.8 |
-| flow | 1 | 1.7 | 1.7 |
-| det, compliance | 6 | 0.2 to 0.3 | 1.3 |
-| sqloop, sqstart, trefloop, trefstart, seqtb | 13 | under 0.1 | 0.3 |
+| wake | 7 | 19.5 to 20.8 | 143.6 |
+| rewake | 1 | 22.8 | 22.8 |
+| push, one temperature | 9 | 2.8 to 3.6 | 28.0 |
+| pnoise, one Q | 12 | 1.4 to 3.9 | 28.1 |
+| search, one sample | 5 | 1.7 to 4.0 | 11.6 |
+| flicker | 3 | 3.5 to 3.8 | 10.7 |
+| dac | 33 | 0.1 to 0.5 | 10.2 |
+| model | 3 | 1.7 to 1.9 | 5.4 |
+| pdentry | 6 | 0.4 to 0.8 | 3.4 |
+| start | 6 | 0.4 to 0.5 | 2.5 |
+| pd | 1 | 2.2 | 2.2 |
+| dacratio | 90 | under 0.1 | 1.7 |
+| flow | 1 | 1.4 | 1.4 |
+| det, compliance | 6 | 0.2 to 0.3 | 1.5 |
+| sqloop, sqstart, trefloop, trefstart, seqtb, biasmirror, clampon | 19 | under 0.2 | 0.5 |
 
-The table gives, for each run of run M, the time from the first to the last file written in its folder under
+The table gives, for each run of run P, the time from the first to the last file written in its folder under
 build/signoff, with up to eight runs sharing the eight cores. Each run is one ngspice process on one thread,
 so its time is close to its CPU time on a loaded core. The same decks run faster on a quiet core: the wake-up
 at tt, Q 20 of commit 3b3b1cc took 12.2 CPU minutes beside five other runs, and the phase-noise bench took 3.5
-CPU minutes for its three Q at tt on an otherwise idle machine at commit e3aaea7.
+CPU minutes for its three Q at tt on an otherwise idle machine at commit e3aaea7. DRC, LVS and extraction of
+the drawn cells took about 13 more minutes of run P by signoff's own times, 3.3 of them for the bias block's
+DRC in its own configuration and 4.9 for the DRC of all four cells in the core's.
+
+Drawing the DAC, bias block and clamp changed the wake-up deck's time as follows. Each line is one run of
+`signoff sim CONFIG wake --corner tt --at q=20 --samples 0` on a copy of signoff/lacoil.toml that lists only
+the named cells as drawn, at the circuits of commit d9034a0, with three to five other runs on the machine.
+
+| Cells extracted | CPU seconds | Against the core alone |
+|---|---|---|
+| core, with the DAC's schematic as it was before it was drawn | 540 | |
+| core and DAC | 601 | +11 % |
+| core and bias block | 622 | +15 % |
+| core and clamp, with the DAC's schematic holding its 16 dummy cells | 681 | -1 % against 690 with the same DAC schematic and the clamp's |
+
+The dummy cells that the drawn DAC added to its schematic cost 28 % (690 against 540 s) while the DAC is
+simulated from its schematic, but nothing once it is extracted, because the extraction drops them.
+
+Dropping the extracted capacitors under 0.1 fF (402 of the bias block's 1,322, 14 fF of its 13.5 pF, and 269 of
+the other three cells') took the same wake-up with all four cells extracted from 736 to 704 CPU seconds, 4 %,
+with the same figures, in two runs side by side. The extraction keeps every capacitor, since 4 % does not
+change whether the budget is met.
 
 The phase-noise bench starts each trial at the trip amplitude and runs it 24 us instead of 40 us, which took its
 run at tt, Q 20 from 3.6 to 2.2 CPU minutes with the same code, amplitude and estimate. It then predicts each
@@ -437,8 +541,8 @@ DAC's planted fault is judged on the nominal row, 3 runs in place of 30.
 | benches/ | ngspice decks, their post scripts, the phase-noise and model command benches and the model sweeps |
 | lacoil/ | Python measurement code: phase noise, noise tables, waveforms, wake-up figures, the model fit and sweeps, datasheet figures |
 | model/ | the Verilog-A model, compiled by `make model` |
-| signoff/ | lacoil.toml, lacoil_core.toml, lacoil_rewake.toml, the locked limits files, pending |
+| signoff/ | lacoil.toml, lacoil_core.toml, lacoil_rewake.toml, one configuration for each other drawn cell, the locked limits files, pending |
 | crossings/ | the crossings' configuration, run by `make crossings` outside CI |
-| layout/ | the core cell's drawing, its extraction and its picture, run by `make layout` and `make layout-plot` |
+| layout/ | one drawing script for each drawn cell, the drawing functions that they share (draw.py), the extraction and the picture, run by `make layout` and `make layout-plot` |
 | tests/ | pytest, tests/cases/, tests/faults/ |
 | doc/ | datasheet, design review table, design failure notes, the loop-gain attempts' records (doc/attempts/), crossings, the oscillator model and its sweeps, the plots and their generator, the core cell's picture |

@@ -69,7 +69,9 @@ READY rises 122.5 us after EN with code 30.
 
 Every figure below comes from run L, the CI run of commit d8bc835 (`signoff run` on the three configurations
 in a fresh clone), unless a line names another run. The core is the extracted layout (Magic, capacitance only) in
-every bench that holds it, and the other blocks are schematics. The corners are tt (1.8 V, 27 C), ss_cold
+every bench that holds it, and the other blocks are schematics. Run P, the CI run of commit 6208777 with the DAC,
+bias block and clamp drawn and extracted too, moved some of these figures within their limits, and the README's
+results give its figures. The corners are tt (1.8 V, 27 C), ss_cold
 (1.6 V, -40 C) and ff_hot (2.0 V, 125 C). The last column names the row of the specification.
 
 | Parameter | Conditions | Figure | Limit | Worst corner | Source | Row |
@@ -111,12 +113,19 @@ core weakly nonlinear. That row is not met and stands on the project's pending l
 
 ## Area
 
-The drawn core cell (core device, divider and tail unit array with its dummies) measures 522 x 891 um (464,890
-um2), from the lvs check of run L. The other analog blocks are not drawn. From their schematics, their devices
-cover about 0.32 mm2, almost all of it the TREF filter capacitor of 2 nF in lacoil_bias, with about 0.02 mm2 for
-the reference filter's resistors and capacitors. With a factor of 1.5 to 1.8 for wiring and spacing, the macro's
-analog part is estimated at 0.95 to 1.05 mm2. This is an estimate, not a drawn figure. The flow sizes the
-sequencer's die for 30 % utilisation. In the flow bench of run L it routed on a die of 90.1 x 90.1 um.
+| Block | Area | Source |
+|---|---|---|
+| lacoil_core | 464,890 um2 | drawn |
+| lacoil_bias | 503,116 um2 | drawn |
+| lacoil_dac | 47,500 um2 | drawn |
+| lacoil_clamp | 1,843 um2 | drawn |
+| the four drawn cells | 1,017,349 um2 | drawn, sum |
+
+The areas come from the lvs check of run P, the CI run of commit 6208777. The detector, comparator and squarer
+are not drawn yet. From their schematics their devices cover under 0.01 mm2, so the analog part is about 1.0
+mm2 of drawn cells plus the wiring of the macro's top level, which is not drawn and is given only as an
+estimate. The flow sizes the sequencer's die for 30 % utilisation. In the flow bench of run L it routed on a
+die of 90.1 x 90.1 um.
 
 ## Power-down and re-enable
 
@@ -162,4 +171,5 @@ the drawn core's configuration in run H (extracted core, DAC, bias and clamp sch
 
 ![lacoil_core as drawn](core_layout.png)
 
-The drawn core cell, rendered by layout/plot.py from the GDS that layout/core.py draws.
+The drawn core cell, rendered by layout/plot.py from the GDS that layout/core.py draws. The pictures of the
+DAC, bias block and clamp (dac_layout.png, bias_layout.png and clamp_layout.png) come from the same script.

@@ -468,3 +468,68 @@ about 30 s for the sweep, so it was not adopted either. The fallback to gmin ste
 lacoil_bias: the bias block alone falls back on every point, even when one code is solved three times in a row,
 and it still did so with each of its groups of devices, its MOS capacitors and its filters taken out one at a
 time.
+
+## PMOS far from an n-tap in the DAC
+The first drawing of lacoil_dac failed only Magic's latch-up rule, which wants every diffusion within 15 um of
+a tap. The decoder's and the cascode bias's PMOS sat in one n-well whose single tap was farther than that from
+its last devices. Two more n-taps in that well cleared it, and LVS matched on the first run.
+
+## Bias pieces that failed DRC
+Before the whole bias block was drawn, a small cell of its pieces (a mirror unit, one and two 400 um resistor
+segments, a C_T finger, a MIM, the deep-n-well replica device and the high-V_T PMOS) was checked alone. It
+failed three rules: the resistor implant (rpm) was narrower than 1.27 um, diffusions lay more than 15 um from a
+tap (LU.2 and LU.3), and the deep n-well lay closer than 4.5 um to another n-well (nwell.7). Each C_T finger of
+100 x 20 um now has a tap on both sides, the resistor implant covers each whole chain, and the deep n-well of
+the replica device keeps its spacing. The whole block then passed both DRC decks.
+
+## Gate filter bypassed by wiring capacitance
+The first extraction of lacoil_bias showed 108 fF from PG to PGD through neighbouring tracks and trunks. That
+capacitance lies across the 12 MOhm gate-line filter and lets PGD's noise near 3.35 MHz reach the mirror's
+output gates. The tracks and trunks were reordered so that PG and PGD no longer run side by side, which brought
+the coupling to 12.6 fF.
+
+## Clamp onset with segmented resistor heads
+The clamp's 150 kOhm onset resistor is drawn as four series segments of 37.5 um. Each segment adds about
+0.9 kOhm of contact head, so the extracted onset lies about 6 mV (2 %) above the schematic's at every corner,
+0.318 V against 0.312 V at tt. The onset row's window of 0.27 to 0.35 V holds both.
+
+## Probes of renumbered devices
+Three benches read device currents of the clamp by their schematic names (`@m.xclamp.xmcn...[id]`), which the
+extracted clamp no longer has, since Magic renumbers its devices. start.spice now reads the clamp's current
+through a 0 V source at its TREF pin, which in START carries the clamp device's drain current alone because the
+release switches are off. The whole-circuit wake-up no longer prints clamp_ua and the power-down entry bench no
+longer prints the release switches' leakage, because neither can be told apart from the other devices at a
+pin of the drawn cell. The clamp's current at the lowest regulated trough is printed by the clamp's own onset
+bench instead (regulated_trough_ua). The phase-noise bench split the bias block's noise into the bias line
+and the TREF loop by instance names, which the flat extraction loses too. It now finds the TREF loop by its
+connections, and tests/test_bias_groups.py shows that the rule gives the named groups on the flattened
+schematic.
+
+## Compliance ladder with the drawn blocks
+The compliance bench stepped gmin in a fixed two-stage ladder (gminsteps=2), which was faster than ngspice's
+dynamic stepping on the schematic blocks. With the DAC and bias block extracted, the ladder and source stepping
+failed at every point of the full-scale sweep at ss_cold, ngspice fell back to a transient operating point at
+each, and the tail currents came out off by up to a factor of nine, so the crossing was never found. The bench
+now keeps the dynamic stepping, which found a compliance of 0.215 V at ss_cold in 20 s. The phase-noise bench's
+own compliance sweeps at the regulated codes kept their ladder, since none of their points fell back.
+
+## Flicker runs cut their step at the squarer's edges
+With the drawn blocks extracted, the flicker bench's TREF run at ss_cold took 6382 time points in its window
+against the 6250 that its fixed 2 ns step gives, and the bench refused it. The truncation error control cut the
+step near each edge of the squarer's output, 265 to 421 times a run, so the runs no longer took the same steps.
+The bench now sets trtol to 20, with which the same deck took exactly 6250 points, so that the fixed maximum
+step binds at every point as the bench assumes.
+
+## Rows moved by the drawn DAC, bias block and clamp
+In run P, the first CI run with the DAC, bias block and clamp extracted, the whole-circuit search ended on
+another code at three of the seven wake-ups than in run M, where only the core was drawn: 30 against 29 at tt,
+Q 20, 12 against 13 at ss_cold, Q 40, and 14 against 12 at ff_hot, Q 40. The extracted bias block gives the DAC
+0.2 % (tt) to 0.7 % (ff_hot) more current than four times IREF (bias_mirror_ratio), and the tail's unit current
+fitted at ss_cold rose from 4.83 to 4.92 uA, so where a code's amplitude lay within a fraction of a percent of
+the detector's trip the search now stops one code away. Every amplitude stays in the window (0.446 to 0.467 V).
+The step of two codes at ff_hot, Q 40 is larger than these currents explain, and its cause was not traced. At tt,
+Q 20 the extra code took the wake-up and the re-wake from 119.5 to 122.5 us, the amplitude from 0.449 to
+0.463 V and the active current from 0.438 to 0.444 mA. The TREF start-up at ff_hot, whose bench holds the drawn
+bias block and clamp, rose from 7.77 to 8.28 us against its 10 us limit. The bias block's wiring adds 13.5 pF,
+4.0 pF of it on TREF beside the 2 nF of C_T, which is too little to explain a 7 % slower start, and the cause
+was not traced. The tail margin at ss_cold, Q 10 fell from 71 to 68 mV against its 50 mV limit.
