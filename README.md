@@ -545,4 +545,4 @@ DAC's planted fault is judged on the nominal row, 3 runs in place of 30.
 | crossings/ | the crossings' configuration, run by `make crossings` outside CI |
 | layout/ | one drawing script for each drawn cell, the drawing functions that they share (draw.py), the extraction and the picture, run by `make layout` and `make layout-plot` |
 | tests/ | pytest, tests/cases/, tests/faults/ |
-| doc/ | datasheet, design review table, design failure notes, the loop-gain attempts' records (doc/attempts/), crossings, the oscillator model and its sweeps, the plots and their generator, the core cell's picture |
+| doc/ | datasheet, design review table, design failure notes, the loop-gain attempts' records (doc/attempts/), crossings, the oscillator model and its sweeps, the plots and their generator, the drawn cells' pictures |
