@@ -65,7 +65,7 @@ class Element:
     sizes: dict = field(default_factory=dict)
 
 
-def core_elements(text, cell="lacoil_core"):
+def subcircuit_elements(text, cell="lacoil_core"):
     """The elements of one subcircuit, schematic or extracted, each from its first line."""
     elements, inside = [], False
     for index, line in enumerate(text.splitlines()):
@@ -96,7 +96,7 @@ def size(word):
 
 def core_sources(text):
     """Sort the core's devices by their connections into drain, gate_resistance and tail patterns."""
-    elements = core_elements(text)
+    elements = subcircuit_elements(text)
     for element in elements:
         if element.name[0].lower() == "x":
             element.model = element.nets.pop().lower()
@@ -129,8 +129,7 @@ def core_sources(text):
     return sources, resistors[0]
 
 
-# Nets of the bias block that no noise group crosses: its supplies, its enables and the four lines that
-# carry the mirror's and the twins' bias from the reference to every branch
+# Supplies and enables of the bias block, which the TREF loop's search never crosses
 BIAS_GLOBAL_NETS = ("vdda", "vss", "vddd", "en", "ena", "ena_b")
 
 
@@ -139,14 +138,19 @@ def gate_net(devices, model, width, length):
     counts = {}
     for device in devices:
         if device.model == model and device.sizes.get("w") == width and device.sizes.get("l") == length:
-            counts[device.nets[1].lower()] = counts.get(device.nets[1].lower(), 0) + 1
+            counts[device.nets[1]] = counts.get(device.nets[1], 0) + 1
     if not counts:
         raise RuntimeError(f"the extracted lacoil_bias holds no {model} w={width} l={length}")
     return max(counts, key=counts.get)
 
 
 def bias_sources(text):
-    """The extracted bias block's devices split into the bias line and the TREF loop.
+    """The extracted bias block's devices split into the bias line and the TREF loop."""
+    return bias_groups(subcircuit_elements(text, "lacoil_bias"))
+
+
+def bias_groups(elements):
+    """The bias block's devices, from its flat elements, split into the bias line and the TREF loop.
 
     The extraction is flat and renumbered, so the TREF loop is found by its connections: every device
     reached from TREF through any terminal, without crossing the supplies, the enables or the bias lines
@@ -154,9 +158,10 @@ def bias_sources(text):
     (4/4 um) on PG, their cascodes (16/2 um) on PC, the NMOS twins (1/2 um) on VBN and the cascode bias
     diode (1/4 um) on VBC.
     """
-    devices = [element for element in core_elements(text, "lacoil_bias") if element.name[0].lower() == "x"]
+    devices = [element for element in elements if element.name[0].lower() == "x"]
     for device in devices:
         device.model = device.nets.pop().lower()
+        device.nets = [net.lower() for net in device.nets]
     stops = set(BIAS_GLOBAL_NETS) | {
         gate_net(devices, "sky130_fd_pr__pfet_01v8_lvt", "4", "4"),
         gate_net(devices, "sky130_fd_pr__pfet_01v8_lvt", "16", "2"),
@@ -169,11 +174,10 @@ def bias_sources(text):
     while frontier:
         net = frontier.pop()
         for device in devices:
-            nets = [name.lower() for name in device.nets]
-            if device.name in loop or net not in nets:
+            if device.name in loop or net not in device.nets:
                 continue
             loop.add(device.name)
-            for other in nets:
+            for other in device.nets:
                 if other not in reached and other not in stops:
                     reached.add(other)
                     frontier.append(other)
@@ -186,12 +190,13 @@ def bias_sources(text):
 def outside_sources(text):
     """The noise groups outside the core, the bias block's split by name or, when extracted, by connection."""
     groups = {name: list(patterns) for name, patterns in OUTSIDE_SOURCES.items()}
-    if any(element.name.lower() == "xcore" for element in core_elements(text, "lacoil_bias")):
+    elements = subcircuit_elements(text, "lacoil_bias")
+    if any(element.name.lower() == "xcore" for element in elements):
         return groups
     named = [pattern for pattern in groups["bias_line"] + groups["tref"] if pattern.startswith("*.xbias.")]
     for name in ("bias_line", "tref"):
         groups[name] = [pattern for pattern in groups[name] if pattern not in named]
-    for name, patterns in bias_sources(text).items():
+    for name, patterns in bias_groups(elements).items():
         groups[name] += patterns
     return groups
 

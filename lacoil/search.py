@@ -197,14 +197,13 @@ def run(read, low, high, overlap):
     return search.best, trials
 
 
-
 def lowest_reaching(amplitude_at, target, first=FULL_SCALE // 2):
     """Lowest code whose steady amplitude reaches target, with amplitude_at(code) taken to rise with the code.
 
     Each trial goes to the code that the amplitudes known so far predict, or halves the open range while
-    no trial oscillates or the prediction falls outside it, and the search ends when two neighbouring codes straddle the target. It ends
-    where a binary search ends, in fewer runs because the amplitude rises nearly in proportion to the
-    tail current.
+    no trial oscillates or the prediction falls outside it, and the search ends when two neighbouring codes
+    straddle the target. It ends where a binary search ends, in fewer runs because the amplitude rises
+    nearly in proportion to the tail current.
     """
     known = {}
     below, above = -1, FULL_SCALE + 1

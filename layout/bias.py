@@ -238,7 +238,7 @@ def mos_item(canvas, x, y, device, tapped=True):
     tap_height = max(device.width, 0.8)
     counts = segments(device) if tapped else [device.fingers]
     terminals, fets, left = [], [], x
-    for index, fingers in enumerate(counts):
+    for fingers in counts:
         if tapped:
             centre = tap_strip(canvas, x, y, tap_height, tap_kind)
             terminals.append(Terminal(device.body, *centre))
