@@ -179,10 +179,10 @@ Review of the landed design
 
 One reviewer read the landed circuits, benches and notes, and the waveforms and times of a CI run on a second
 machine. Each finding was checked against a netlist, a kit model card or that run's waveforms. L8 and L9 came
-from the same reading of the circuits and decks. The failing cases' figures come from that run or from
-`signoff sim` runs of the earlier circuits. Every row in the last column is met in CI run L, of commit d8bc835
-(extracted core, other blocks schematic), except the drawn core's phase-noise row (L7) and the CI budget (U5),
-which stay open in signoff/pending. The README gives the figures.
+from the same reading of the circuits and decks, and L10 from a later whole-circuit wake-up. The failing
+cases' figures come from that run or from `signoff sim` runs of the earlier circuits. Every row in the last
+column is met in CI run L, of commit d8bc835 (extracted core, other blocks schematic), except the drawn core's
+phase-noise row (L7) and the CI budget (U5), which stay open in signoff/pending. The README gives the figures.
 
 .. list-table::
    :header-rows: 1
@@ -259,6 +259,12 @@ which stay open in signoff/pending. The README gives the figures.
      - wrong figures
      - tran's maximum step is 1 ns over both of its runs, one at each supply from its own operating point; halving it moved push_ppm by 0.1 ppm at tt.
      - pushing and pushing_stretch.
+   * - L10
+     - At high Q a clear trial's amplitude still falls while the next, lower code is judged, so the search can
+       end below the lowest settled clearing code.
+     - minor
+     - Datasheet states it, since the specification fixes each step's settling.
+     - none
 
 Review of revision 3
 --------------------

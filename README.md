@@ -4,7 +4,8 @@ lacoil is a power-gated Colpitts oscillator macro on SKY130 for the inductance-t
 industrial position sensor. It drives an off-die sensor tank (4.7 uH with 330 pF, Q 10 to 40) near 3.35 MHz,
 regulates the tank amplitude near 0.47 V peak with a 6-bit floating-point tail DAC, and hands the tank's
 frequency, divided by two, to the sensor chip's counter. When EN rises, a sequencer sets the tail to full
-scale, binary-searches the 64 codes for the lowest one that clears the detector threshold, and asserts READY.
+scale, binary-searches the 64 codes for the lowest one that clears the detector threshold at the end of its
+trial's fixed settling time, and asserts READY.
 
 The core is a common-drain nfet_01v8_lvt in its own p-well tied to its source, with a cap_mim_m3_1 divider
 (C1 250.9 pF, C2 376.4 pF) sized from the exact negative conductance G = gm k(1-k)/(1+r^2). It runs as a

@@ -4,7 +4,8 @@ lacoil is a power-gated Colpitts oscillator macro on SKY130 for the inductance-t
 industrial position sensor. It drives an off-die sensor tank (4.7 uH with 330 pF, Q 10 to 40) near 3.35 MHz
 and regulates the tank's amplitude near 0.45 V peak with a 6-bit floating-point tail current. When you raise
 EN, the macro starts the tank at full scale, searches the 64 codes for the lowest one that clears its
-detector's threshold, and asserts READY. FOUT then carries half the tank's frequency to your counter.
+detector's threshold at the end of its trial's fixed settling time, and asserts READY. FOUT then carries half
+the tank's frequency to your counter.
 
 The core is a common-drain nfet_01v8_lvt in its own p-well with a MIM divider (C1 250.9 pF, C2 376.4 pF),
 fed by 31 cascoded unit cells of 5 uA whose bias an exponent replica scales by 1, 2, 4 or 8. A peak follower
@@ -46,6 +47,9 @@ TANK    ____/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\/\
 The sequencer runs on CLK. After EN rises, it holds the tail at full scale (START) until the comparator reads
 the amplitude clear, which it accepts no earlier than cycle 18 and waits for at most 40 cycles. Each of the six
 trials then settles for 10 cycles at its trial code and decides by the majority of three comparator samples.
+At high Q the amplitude is still falling from a clear trial when the next, lower code is judged, so the search
+can end below the lowest code whose settled amplitude clears, and the amplitude then settles below the
+detector's trip.
 After a failed trial, a kick of 3 cycles at the lowest code that has cleared so far restores the amplitude, so
 that the next trial starts from a realistic state. FINAL settles 12 cycles at the lowest code that cleared, and
 READY rises. The code then holds until EN falls.
