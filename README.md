@@ -460,6 +460,7 @@ configurations of the drawn bias block, DAC and clamp.
 | M | e3aaea7 | 25.8 min | 187 | OPEN, OPEN, PASS |
 | N | 06a67b0 | 31.1 min | 234 | FAIL, OPEN, PASS, PASS, PASS, PASS |
 | P | 6208777 | 35.3 min | 248 | OPEN, OPEN, PASS, PASS, PASS, PASS |
+| Q | f26f7ae | 49.6 min | 338 | OPEN, OPEN, PASS, PASS, PASS, PASS |
 
 Each run took `/usr/bin/time` around `.ci/run` in a fresh clone with an empty HOME on an 8-core machine,
 builds, layout, Python tests, the sign-offs and the planted faults included. Runs K to M had the core alone
@@ -467,16 +468,19 @@ drawn. Run N was the first with the DAC, bias block and clamp drawn. It failed, 
 still patched the schematic alone and the flicker and compliance benches stopped at ss_cold (design failure
 notes, "Probes of renumbered devices", "Compliance ladder with the drawn blocks" and "Flicker runs cut their
 step at the squarer's edges"). Run O, of commit cb4b10f, carried the same two bench errors and was stopped
-after 33 minutes. Run P passed.
+after 33 minutes. Run P passed. Run Q, timed by the shell's `time`, carries a tidy of the search and layout
+code (958ee72) and changes to documents after run P. It passed with the same open rows, but each of its seven
+wake-ups took 26.1 to 28.3 minutes by the measure of the table below, against 19.5 to 20.8 in run P. The cause
+of the slowdown was not traced.
 
-No run meets the budget of 150 CPU minutes, and run P also misses the aim of 30 minutes on 8 cores. A 2-core
-machine would need at least 124 minutes for run P. The item stands in signoff/pending as ci-time. The seven
-wake-ups and the re-wake, which the specification's rows and the re-wake's row need as whole-circuit runs,
-took about 166 of run P's minutes, against about 120 in run M, because every whole-circuit run now simulates
-the extracted DAC and bias block. The budget cannot be met while each of them takes more than about 10
-minutes. The settings and structures tried on the wake-up deck are in the design failure notes ("Dummy cells
-slowed every whole-circuit run" and "Simulator settings for the wake-up deck") and in "signoff, ngspice and kit
-notes" (section ngspice).
+No run meets the budget of 150 CPU minutes, and runs P and Q also miss the aim of 30 minutes on 8 cores. A
+2-core machine would need at least 124 minutes for run P. The item stands in signoff/pending as ci-time. The
+seven wake-ups and the re-wake, which the specification's rows and the re-wake's row need as whole-circuit
+runs, took about 166 of run P's minutes, against about 120 in run M, because every whole-circuit run now
+simulates the extracted DAC and bias block. The budget cannot be met while each of them takes more than about
+10 minutes. The settings and structures tried on the wake-up deck are in the design failure notes ("Dummy
+cells slowed every whole-circuit run" and "Simulator settings for the wake-up deck") and in "signoff, ngspice
+and kit notes" (section ngspice).
 
 | Deck | Runs in CI | Minutes a run | Minutes in all |
 |---|---|---|---|
